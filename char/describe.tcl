@@ -1,0 +1,339 @@
+# Cell descriptions: one Tcl file a cell under char/cells, read in a safe interpreter
+
+namespace eval char::describe {
+    variable folder [file join [file dirname [file normalize [info script]]] cells]
+    variable current
+}
+
+proc char::describe::Options {command words allowed} {
+    if {[llength $words] % 2} {
+        error "$command: options must come in pairs: $words"
+    }
+    set result {}
+    foreach {key value} $words {
+        set name [string range $key 1 end]
+        if {[string index $key 0] ne "-" || $name ni $allowed} {
+            error "$command: unknown option $key"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc char::describe::Numbers {command values} {
+    if {[llength $values] == 0} {
+        error "$command: empty list"
+    }
+    set last -Inf
+    foreach value $values {
+        if {![string is double -strict $value] || $value <= 0 || $value <= $last} {
+            error "$command: values must be positive and rising: $values"
+        }
+        set last $value
+    }
+    return $values
+}
+
+# Description commands
+proc char::describe::Area {value} {
+    variable current
+    if {$value ne "lef" && !([string is double -strict $value] && $value > 0)} {
+        error "area: give a positive number or lef"
+    }
+    dict set current area $value
+}
+
+proc char::describe::Supply {name role} {
+    variable current
+    if {$role ni {primary_power primary_ground nwell pwell}} {
+        error "supply $name: unknown role $role"
+    }
+    NewName $name
+    dict lappend current supplies [dict create name $name role $role]
+}
+
+proc char::describe::Input {name args} {
+    variable current
+    set options [Options "input $name" $args {complement}]
+    NewName $name
+    dict set current pins $name [dict merge [dict create direction input] $options]
+}
+
+proc char::describe::Output {name args} {
+    variable current
+    set options [Options "output $name" $args {function three_state}]
+    if {![dict exists $options function]} {
+        error "output $name: no -function"
+    }
+    NewName $name
+    dict set current pins $name [dict merge [dict create direction output] $options]
+}
+
+proc char::describe::Arc {related output args} {
+    variable current
+    set options [Options "arc $related $output" $args {type sense when}]
+    foreach key {type sense} {
+        if {![dict exists $options $key]} {
+            error "arc $related $output: no -$key"
+        }
+    }
+    set types {combinational three_state_enable three_state_disable}
+    if {[dict get $options type] ni $types} {
+        error "arc $related $output: type must be one of $types"
+    }
+    if {[dict get $options sense] ni {positive_unate negative_unate non_unate}} {
+        error "arc $related $output: unknown sense [dict get $options sense]"
+    }
+    dict lappend current arcs [dict merge [dict create related $related output $output] $options]
+}
+
+proc char::describe::Capacitance {pin args} {
+    variable current
+    set options [Options "capacitance $pin" $args {when}]
+    dict lappend current capacitance [dict merge [dict create pin $pin] $options]
+}
+
+proc char::describe::Leakage {args} {
+    variable current
+    dict set current leakage $args
+}
+
+proc char::describe::Power {pin args} {
+    variable current
+    set options [Options "power $pin" $args {when}]
+    if {![dict exists $options when]} {
+        error "power $pin: give -when, a state in which no output moves"
+    }
+    dict lappend current power [dict merge [dict create pin $pin] $options]
+}
+
+proc char::describe::Grid {args} {
+    variable current
+    set options [Options grid $args {slews loads capacitance_slew}]
+    dict for {key value} $options {
+        dict set current grid $key [Numbers "grid -$key" $value]
+    }
+}
+
+proc char::describe::Verilog {text} {
+    variable current
+    dict set current verilog [string trim $text]
+}
+
+proc char::describe::NewName {name} {
+    variable current
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "bad pin name $name"
+    }
+    if {[dict exists $current pins $name] || $name in [names [dict get $current supplies]]} {
+        error "pin $name is described twice"
+    }
+}
+
+proc char::describe::names {records} {
+    set result {}
+    foreach record $records {
+        lappend result [dict get $record name]
+    }
+    return $result
+}
+
+# Read a description file
+proc char::describe::read {path {name ""}} {
+    variable current
+    if {$name eq ""} {
+        set name [file rootname [file tail $path]]
+    }
+    if {![file readable $path]} {
+        error "no description $path"
+    }
+    set current [dict create name $name area "" supplies {} pins {} arcs {} capacitance {} \
+        leakage {} power {} verilog "" \
+        grid [dict create slews {0.01 0.04 0.12 0.35 1.0} loads {0.0005 0.002 0.006 0.016 0.04} \
+            capacitance_slew 0.05]]
+
+    set channel [open $path]
+    set script [::read $channel]
+    close $channel
+
+    set interp [interp create -safe]
+    foreach {command target} {
+        area Area supply Supply input Input output Output arc Arc capacitance Capacitance
+        leakage Leakage power Power grid Grid verilog Verilog
+    } {
+        interp alias $interp $command {} char::describe::$target
+    }
+    set status [catch {$interp eval $script} message]
+    interp delete $interp
+    if {$status} {
+        error "$path: $message"
+    }
+    if {[catch {Check $current} message]} {
+        error "$path: $message"
+    }
+    return $current
+}
+
+proc char::describe::load {cell} {
+    variable folder
+    return [read [file join $folder $cell.tcl] $cell]
+}
+
+# Consistency of a description
+proc char::describe::Check {cell} {
+    if {[dict get $cell area] eq ""} {
+        error "no area"
+    }
+    set roles {}
+    foreach supply [dict get $cell supplies] {
+        lappend roles [dict get $supply role]
+    }
+    foreach role {primary_power primary_ground} {
+        if {$role ni $roles} {
+            error "no $role supply"
+        }
+    }
+    set inputs [inputs $cell]
+    if {[llength $inputs] == 0 || [llength [outputs $cell]] == 0} {
+        error "a cell needs inputs and outputs"
+    }
+    dict for {name pin} [dict get $cell pins] {
+        if {[dict exists $pin complement]} {
+            set other [dict get $pin complement]
+            if {$other ni $inputs || [dict exists $cell pins $other complement]} {
+                error "input $name: complement $other must be an independent input"
+            }
+        }
+        foreach key {function three_state} {
+            if {[dict exists $pin $key]} {
+                foreach used [char::logic::pins [dict get $pin $key]] {
+                    if {$used ni $inputs} {
+                        error "output $name: $key uses $used, which is no input"
+                    }
+                }
+            }
+        }
+    }
+    foreach arc [dict get $cell arcs] {
+        if {[dict get $arc related] ni [independent $cell]} {
+            error "arc from [dict get $arc related]: related pin must be an independent input"
+        }
+        if {[dict get $arc output] ni [outputs $cell]} {
+            error "arc to [dict get $arc output]: no such output"
+        }
+        if {[string match three_state* [dict get $arc type]] && ![dict exists $cell pins [dict get $arc output] three_state]} {
+            error "arc to [dict get $arc output]: three-state arc on an output without three_state"
+        }
+    }
+    foreach entry [concat [dict get $cell capacitance] [dict get $cell power]] {
+        if {![dict exists $cell pins [dict get $entry pin]]} {
+            error "no pin [dict get $entry pin]"
+        }
+    }
+    foreach entry [dict get $cell power] {
+        if {[dict get $cell pins [dict get $entry pin] direction] ne "input"} {
+            error "power [dict get $entry pin]: only input pins take their own energy"
+        }
+    }
+    if {[dict get $cell verilog] eq ""} {
+        error "no verilog"
+    }
+}
+
+# Pin lists
+proc char::describe::inputs {cell} {
+    set result {}
+    dict for {name pin} [dict get $cell pins] {
+        if {[dict get $pin direction] eq "input"} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+proc char::describe::outputs {cell} {
+    set result {}
+    dict for {name pin} [dict get $cell pins] {
+        if {[dict get $pin direction] eq "output"} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+# Inputs that are no complement of another
+proc char::describe::independent {cell} {
+    set result {}
+    foreach name [inputs $cell] {
+        if {![dict exists $cell pins $name complement]} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+# An independent input with the inputs that are its complement
+proc char::describe::group {cell name} {
+    set result [list $name]
+    foreach other [inputs $cell] {
+        if {[dict exists $cell pins $other complement] && [dict get $cell pins $other complement] eq $name} {
+            lappend result $other
+        }
+    }
+    return $result
+}
+
+# Levels of complement inputs
+proc char::describe::complete {cell levels} {
+    foreach name [inputs $cell] {
+        if {[dict exists $cell pins $name complement]} {
+            set other [dict get $cell pins $name complement]
+            if {[dict exists $levels $other]} {
+                dict set levels $name [expr {![dict get $levels $other]}]
+            }
+        }
+    }
+    return $levels
+}
+
+# Legal side states that the when allows
+proc char::describe::states {cell except {when ""}} {
+    set free {}
+    foreach name [independent $cell] {
+        if {$name ni $except} {
+            lappend free $name
+        }
+    }
+    foreach name $except {
+        foreach member [group $cell $name] {
+            if {$member in [char::logic::pins $when]} {
+                error "when \"$when\" names $member, which moves"
+            }
+        }
+    }
+    set result {}
+    foreach levels [char::logic::assignments $free] {
+        if {$when ne ""} {
+            set probe $levels
+            foreach name $except {
+                dict set probe $name 0
+            }
+            if {![char::logic::evaluate $when [complete $cell $probe]]} {
+                continue
+            }
+        }
+        lappend result $levels
+    }
+    return $result
+}
+
+# Output value and whether it floats
+proc char::describe::output {cell name levels} {
+    set levels [complete $cell $levels]
+    set pin [dict get $cell pins $name]
+    set floating 0
+    if {[dict exists $pin three_state]} {
+        set floating [char::logic::evaluate [dict get $pin three_state] $levels]
+    }
+    return [list [char::logic::evaluate [dict get $pin function] $levels] $floating]
+}

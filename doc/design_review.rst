@@ -1,0 +1,150 @@
+Design review
+=============
+
+Before any design work, reviewers who had only the requirements and the plan
+worked concrete cases through it. Each finding below comes with the case that
+broke the plan, and the plan was fixed before layout started. A second
+set of cases (S-1 to S-5) came later from another reading of the plan and the
+specification; each was checked with the shortest simulation or arithmetic
+that shows it. Where a part is not built yet, the covering test names the
+part that will bring it, and the case stands on signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - Stored 0 with IN1 = IN2 = 0 gives a 1.8 V match node at tt, where
+       IN1·X_AC + IN2·X_BD says 0, so the word's logic and key arcs fail.
+     - high
+     - Liberty and Verilog use Y = !Q·!IN1 + Q·!IN2 with negative-unate key
+       arcs and no legal rule on the keys.
+     - rm_word8 logic and arcs (part 3); the joint bench with IN1 = IN2
+       codes (part 4)
+   * - DR-2
+     - Four free write lines cannot pass the logic check: a legal rule over
+       four pins never writes, and BL1 nBL1 BL2 nBL2 = 1001 leaves 0101 where
+       the model says 1.
+     - high
+     - rm_dice and rm_word8 carry their own vectors with the four lines of a
+       bit moving together; rm_trinv_1 has legal EN ^ ENB. The constraint
+       bench checks setup, hold and pulse width, which signoff does not
+       simulate under vectors.
+     - rm_trinv_1: signoff logic and arcs with legal EN ^ ENB, in
+       ``make test``. rm_dice and rm_word8 vectors, the constraints bench
+       and the unsimulated-arc test come with those cells.
+   * - DR-3
+     - Full-width implant strips cover a joint group's own taps, so
+       n/psdm.8 flags both taps of every tapped cell.
+     - high
+     - tech/tracks.tcl owns a tap column in which the strips swap type, and
+       paint::implants cuts the strips around each tap column.
+     - signoff drc and abutment on the first tapped cell, rm_group1
+       (part 2)
+   * - DR-4
+     - In the routed block the word's only supply metal is the met1 rails
+       under a met1 to met4 obstruction, and the macro grid connects met4
+       and met5 only, so word 0 gets no supply.
+     - high
+     - rm_word8 gets met4 VPWR and VGND pins and flow/ its own grid script.
+     - signoff routed, once word 0 is in the block (part 3)
+   * - DR-5
+     - met2 runs out in the middle of a pair: a via2 landing beside both
+       bits' B, D and Y runs needs 9 of 8 tracks.
+     - high
+     - The track table fixes each leaf's pin order so every landing sees at
+       most five runs, and the word generator counts runs at each landing.
+     - the generator's track count test, one run over; signoff drc and lvs
+       on rm_word8 (part 3)
+   * - DR-6
+     - A side_by_side fault that only moves a group keeps 5.8 to 6.4 um of
+       spacing, passes the 5.0 um row, and so is not caught.
+     - medium
+     - The fault turns the groups so their storage sides face, as rm_dice
+       draws them, and the expected figure is worked out by hand.
+     - signoff faults: side_by_side, with a hand figure beside the spacing
+       tool's tests (part 3)
+   * - DR-7
+     - 49 word arcs of 25 points at two corners need about 65 CPU minutes,
+       more than all of CI may take on two cores.
+     - high
+     - Bit lines move as pairs, word tables are 4 by 4, constraint searches
+       stop after a fixed count, and each landing records CI time on 8 and
+       2 cores.
+     - CI wall time in the README, on 8 cores and on 2 with taskset
+   * - DR-8
+     - The single-event bench's MATCH check cannot fail, because half the
+       cases hold a mismatching key and MATCH stays 0 anyway.
+     - high
+     - Each bit's match node is checked at 1.5 ns, then a key equal to the
+       stored word must give MATCH = 1 and one flipped key bit MATCH = 0.
+     - the seu bench's own test with one bit held unrecovered (part 4)
+   * - DR-9
+     - The single-event bench never checks that the nodes flipped, so a
+       pulse too weak to flip reads as recovered (100 uA at tt 25 C).
+     - high
+     - A case is recovered only after both struck nodes crossed VDD/2; the
+       flipped count has its own row, and the amplitude is set at ff -40 C
+       with margin.
+     - spec rows seu_flipped and seu_recovered; a bench test just below the
+       flipping edge (part 4)
+   * - DR-10
+     - The release could never be cut: locked rows name rm_word8_tg, which
+       sat in a later release, and row cells were signed off with no routed
+       block.
+     - high
+     - The first release holds all nine parts and is cut only when
+       signoff/pending is empty; the routed check stands as a pending row
+       until the block exists.
+     - signoff/pending, printed by CI
+   * - S-1
+     - Only BL1 has setup and hold, so a late BL2 pair leaves the nodes
+       near 1100 after writing 1 over 0101, the cell restores 0101, and the
+       write is lost with no timing violation.
+     - high
+     - Not built yet. rm_dice and rm_word8 Liberty must give all four bit
+       lines setup and hold against WL, characterised and benched with each
+       group's pair late while the other is steady.
+     - pending row dice:bitline_constraints (rm_dice, next issue)
+   * - S-2
+     - Standard-threshold pull-ups cannot meet the leakage row. A 1 um
+       pfet_01v8 leaks 280 pA off at tt and 5.1 nA at ss, against 1.5 pA and
+       3.1 pA for pfet_01v8_hvt; the trial's NAND4 pull-ups alone exceed
+       the reference.
+     - high
+     - Every pull-up is pfet_01v8_hvt, with the kit's hvtp strip in the track
+       table. rm_trinv_1 is drawn so, and its widths came down to 0.42 and
+       0.75 um because junction leakage ruled at ss 125 C (ratio 1.05 at the
+       trial widths, 0.71 now).
+     - the leakage bench (trinv_leakage row) on rm_trinv_1 at tt and ss;
+       the compare bench's leakage_ratio (part 5)
+   * - S-3
+     - rm_dice's write constraints ignore the load on A to D, which are
+       both storage nodes and pins; 30 fF of wire on a node can stretch the
+       write past a pulse that Liberty allows.
+     - high
+     - Not built yet. rm_dice setup, hold and pulse are characterised at
+       max_capacitance on the storage pins, unequal loads included, and the
+       constraints bench runs at that load.
+     - pending row dice:loaded_constraints (rm_dice, next issue)
+   * - S-4
+     - The comparison supplies IN2 ready-made, so the eight key inverters a
+       user must add are missing from delay, energy, leakage and area.
+     - medium
+     - Not built yet. rm_keyinv_1 is built before the compare bench, and the
+       bench drives each IN2 through one from the single key pin.
+     - pending rows cell:rm_keyinv_1 and study:compare (part 5)
+   * - S-5
+     - The plan's own budget gives about 82 minutes of CI on two cores
+       (characterisation and sign-off four times slower), over the 60
+       minute limit once the word's tables and benches exist.
+     - high
+     - Characterisation and the sign-off run together are held to 11
+       minutes on 8 cores, and table sizes and bench counts are chosen to
+       fit before the word's characterisation is built.
+     - CI wall time in the README, on 8 cores and on 2 with taskset

@@ -1,0 +1,86 @@
+# rugged-match track table: every coordinate the generators share, in um
+
+namespace eval tracks {
+    # site and row
+    variable site_width 0.46
+    variable row_height 2.72
+
+    # rails, as in the kit's inv_1: met1 0.48 wide on y = 0 and 2.72, li1 0.17 wide
+    variable rail_met1_half 0.24
+    variable rail_li_half 0.085
+    variable rail_contact_pitch 0.46
+    variable rail_contact_offset 0.23
+
+    # n-well, from the kit's inv_1 and tapvpwrvgnd_1
+    variable nwell_bottom 1.305
+    variable nwell_top 2.91
+    variable nwell_overhang 0.19
+
+    # implant strips across the whole cell width, from the kit's inv_1
+    variable nsdm_bottom -0.19
+    variable nsdm_top 1.015
+    variable psdm_bottom 1.355
+    variable psdm_top 2.91
+    variable hvtp_bottom 1.25
+    variable hvtp_top 2.72
+    variable npc_bottom 0.975
+    variable npc_top 1.345
+
+    # Tap column, from the kit's tapvpwrvgnd_1. Its strips swap type: psdm
+    # under the substrate tap and nsdm over the well tap, with a sliver of
+    # the neighbours' type kept at each rail so the row's strips stay joined.
+    variable tap_width 0.46
+    variable tap_nsdm {{-0.19 0.19} {1.395 2.53}}
+    variable tap_psdm {{0.19 0.975} {2.53 2.91}}
+    variable tap_substrate {0.32 0.845}
+    variable tap_well {1.525 2.40}
+    variable tap_diffusion_inset 0.145
+
+    # device rows
+    variable nrow_bottom 0.235
+    variable prow_top 2.485
+    variable gate_length 0.15
+
+    # poly contact band between the rows (licon cut edges)
+    variable poly_cut_bottom 1.075
+    variable poly_cut_top 1.245
+
+    # keep-outs from a cell side, half the least spacing of each layer
+    variable edge_diffusion 0.135
+    variable edge_poly 0.105
+    variable edge_li 0.085
+    variable edge_met1 0.07
+
+    # device sizes (width), every length gate_length
+    variable sizes [dict create \
+        rm_trinv_1 {n 0.42 p 0.75}]
+
+    # Leaf pins on met1: x of each pin strip centre and the strip's y
+    # extent. Leaves use no met2 or above.
+    variable met1_pin_bottom 0.60
+    variable met1_pin_top 2.12
+    variable pins [dict create \
+        rm_trinv_1 {A 0.23 EN 1.0 ENB 1.48 Z 1.875}]
+
+    # met2 to met4 for the word; the leaves leave these free
+    variable met2_tracks {0.17 0.51 0.85 1.19 1.53 1.87 2.21 2.55}
+    variable met2_rail_tracks {0.17 2.55}
+    variable met2_runs_at_landing 5
+    variable met3_per_slice 3
+    variable met4_tracks {VGND 0.31 WL 0.93 COMBINE 1.55 VPWR 2.17}
+}
+
+proc tracks::track_x {index} {
+    variable site_width
+    return [expr {$site_width * ($index + 0.5)}]
+}
+
+proc tracks::size {cell type} {
+    variable sizes
+    return [dict get $sizes $cell $type]
+}
+
+proc tracks::pin_x {cell pin} {
+    variable pins
+    return [dict get $pins $cell $pin]
+}

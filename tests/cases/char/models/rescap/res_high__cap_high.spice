@@ -1,0 +1,1 @@
+* res_high__cap_high

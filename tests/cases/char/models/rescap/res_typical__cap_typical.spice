@@ -1,0 +1,1 @@
+* res_typical__cap_typical

@@ -1,0 +1,78 @@
+# rugged-match
+
+rugged-match is a SKY130 standard-cell library for a tag-compare word whose
+stored bits survive a particle strike. Each bit is an STG DICE latch split
+into two joint groups, interleaved along the row with the groups of the
+neighbouring bit, and a static XNOR made of two three-state inverters. Eight
+match nodes are combined by two NAND4 gates and a NOR2. The cells sit on the
+kit's unithd site and abut sky130_fd_sc_hd in every flip, so a block can mix
+them with the kit's cells.
+
+## Set-up on a fresh machine
+
+The machine needs the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, ngspice,
+OpenSTA (`sta`), Yosys, Icarus Verilog and KLayout on the PATH, and the
+sign-off command `signoff`. `.ci/run` installs the Debian packages the
+project uses (make, tcl8.6, tcllib, rsync, patch) and stops with a message
+when one of the tools above is missing.
+
+    make          # every cell: layout, GDS, LEF, extraction, Liberty at tt and ss, Verilog
+    make test     # unit tests, the whole build, and a whole sign-off run
+
+`signoff` is the project's sign-off. `make test` runs
+`signoff run signoff/rugged_match.toml` on what it has just built, and the
+last line of that run decides: only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means every failing item stands on signoff/pending, which CI
+prints. No release is cut while that list holds a row.
+
+After a change that moves a committed view, `make views` copies the built
+LEF, Liberty and Verilog into lef/, lib/ and cells/. Sign-off compares the
+committed views with the rebuilt ones.
+
+## Cells
+
+| Cell | Function | Status |
+|---|---|---|
+| rm_trinv_1 | Z = !A, three-state when EN = 0; EN and ENB complementary | laid out, characterised at tt and ss |
+| rm_dice | 12-device STG DICE latch, write on WL | planned, see signoff/pending |
+| rm_group1, rm_group2 | joint groups: DICE half, write devices, XNOR half, taps | planned |
+| rm_nand4_1, rm_nor2_1 | match combine | planned |
+| rm_word8 | 8-bit interleaved compare word | planned |
+
+rm_trinv_1 is five sites wide (2.30 um). Its pull-down stack is two
+nfet_01v8 of 0.42 um and its pull-up stack two pfet_01v8_hvt of 0.75 um,
+all at L = 0.15 um. The pull-ups use the high threshold because a
+standard-threshold pfet_01v8 of 1 um leaks 280 pA off at tt and 5.1 nA at
+ss, against 1.5 pA and 3.1 pA for pfet_01v8_hvt. The widths were brought
+down from the trial's 0.65 and 1.0 um because junction leakage dominates at
+ss 125 C: the leakage bench (spec row trinv_leakage) compares two rm_trinv_1
+with the sky130_fd_sc_hd__xnor2_1 they replace.
+
+## Folders
+
+| Folder | Holds |
+|---|---|
+| tech/ | tracks.tcl, the track table every generator reads |
+| layout/ | Magic Tcl generators and the shared painting procedures |
+| cells/ | CDL schematics and generated Verilog models |
+| char/ | the characteriser and its Make rules |
+| benches/ | sign-off benches |
+| lef/, lib/ | committed LEF and Liberty |
+| signoff/ | configuration, the locked limits copy, pending |
+| tests/ | unit tests; tests/cases holds their inputs |
+| doc/ | design review |
+
+## Packages
+
+Every package the project needs is served by Debian's archive or is on the
+machine already. None is replaced by a nearest one.
+
+## CI time
+
+CI wall time is measured on each landing with `time bash .ci/run` in a
+fresh clone, once on all cores and once under `taskset -c 0,1`.
+
+| Run | Cores | Wall time |
+|---|---|---|
+| | 8 | |
+| | 2 | |
