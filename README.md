@@ -74,5 +74,9 @@ fresh clone, once on all cores and once under `taskset -c 0,1`.
 
 | Run | Cores | Wall time |
 |---|---|---|
-| | 8 | |
-| | 2 | |
+| fresh clone of 620a9fe, `bash .ci/run`, empty HOME | 8 | 12.9 s |
+| the same under `taskset -c 0,1` | 2 | 19.5 s |
+
+The budget for characterisation and the sign-off run together is 11 minutes
+on 8 cores, so that CI stays inside 60 minutes on two cores once the word's
+tables and benches exist (S-5 in doc/design_review.rst).
