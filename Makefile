@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/rugged_match.toml
-CELLS := rm_trinv_1
+CELLS := rm_dice rm_trinv_1
 JOBS ?= $(shell nproc)
 
 .PHONY: all layouts extracted views unit check test clean
@@ -49,6 +49,7 @@ test:
 	cat build/unit.log; \
 	$(MAKE) -j$(JOBS) all || status=1; \
 	signoff run $(CONFIG) || status=1; \
+	tclsh tools/unsimulated.tcl build/signoff/rugged_match/report.json rm_dice || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	tail -n 1 build/unit.log; \
 	exit $$status

@@ -1,7 +1,7 @@
 # Characteriser commands, run from the project's root
 
 set folder [file dirname [file normalize [info script]]]
-foreach part {logic corners models describe plan deck results liberty} {
+foreach part {logic corners models describe plan deck latch results liberty} {
     source [file join $folder $part.tcl]
 }
 
@@ -10,11 +10,11 @@ namespace eval char {
 }
 
 # Command options
-proc char::Options {options needed} {
+proc char::Options {options needed {optional {}}} {
     variable defaults
-    set result [dict merge $defaults $options]
+    set result [dict merge $defaults $optional $options]
     dict for {name value} $result {
-        if {$name ni [concat [dict keys $defaults] $needed]} {
+        if {$name ni [concat [dict keys $defaults] [dict keys $optional] $needed]} {
             error "option --$name is not used here"
         }
     }
@@ -46,10 +46,15 @@ proc char::command_corners {options} {
     }
 }
 
+# Runs of a cell, each as NAME or NAME:RUN where it takes the results of another
 proc char::command_runs {options} {
     set options [Options $options {cell}]
     foreach run [plan::runs [describe::load [dict get $options cell]]] {
-        puts [dict get $run name]
+        if {[dict exists $run after]} {
+            puts [dict get $run name]:[dict get $run after]
+        } else {
+            puts [dict get $run name]
+        }
     }
 }
 
@@ -57,7 +62,12 @@ proc char::command_deck {options} {
     set options [Options $options {corner cell run netlist}]
     set cell [describe::load [dict get $options cell]]
     set run [plan::run $cell [dict get $options run]]
-    deck::write $cell [Corner $options] [dict get $options netlist] $run [RunFolder $options]
+    set pulses {}
+    if {[dict get $run kind] eq "constraint"} {
+        set folder [file dirname [RunFolder $options]]
+        set pulses [latch::pulses $cell [Corner $options] $folder]
+    }
+    deck::write $cell [Corner $options] [dict get $options netlist] $run [RunFolder $options] $pulses
 }
 
 # Checks after ngspice
@@ -71,16 +81,20 @@ proc char::command_check {options} {
     file rename -force [file join $folder results.part] [file join $folder results.txt]
 }
 
-# Liberty of one corner
+# Liberty of one corner, cells in alphabetical order. A cell's area comes from its LEF,
+# or from a size given by hand until the LEF exists.
 proc char::command_liberty {options} {
-    set options [Options $options {corner cells lef out}]
+    set options [Options $options {corner cells lef out} {size {}}]
     set corner [Corner $options]
     set lefs [dict get $options lef]
+    set sizes [dict get $options size]
     set items {}
-    foreach name [dict get $options cells] {
+    foreach name [lsort -unique [dict get $options cells]] {
         set cell [describe::load $name]
         set area [dict get $cell area]
-        if {$area eq "lef"} {
+        if {$area eq "lef" && [dict exists $sizes $name]} {
+            set area [liberty::sizearea [dict get $sizes $name] $name]
+        } elseif {$area eq "lef"} {
             if {![dict exists $lefs $name]} {
                 error "no LEF given for the area of $name"
             }

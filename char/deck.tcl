@@ -71,10 +71,9 @@ proc char::deck::SupplyVoltage {corner supply} {
     return [Level $corner [expr {[dict get $supply role] in {primary_power nwell}}]]
 }
 
-# Testbench
-proc char::deck::Bench {cell corner netlist run} {
+# Title, models and netlist of a deck
+proc char::deck::Head {cell corner netlist run} {
     set name [dict get $cell name]
-    set kind [dict get $run kind]
     set ports [ports $netlist $name]
     set described [concat [char::describe::names [dict get $cell supplies]] [dict keys [dict get $cell pins]]]
     if {[lsort [string tolower $ports]] ne [lsort [string tolower $described]]} {
@@ -88,6 +87,14 @@ proc char::deck::Bench {cell corner netlist run} {
     lappend lines ".param vdd=[Number [dict get $corner vdd]]"
     lappend lines ".include [file normalize $netlist]"
     lappend lines ""
+    return [list $ports $lines]
+}
+
+# Testbench
+proc char::deck::Bench {cell corner netlist run} {
+    set name [dict get $cell name]
+    set kind [dict get $run kind]
+    lassign [Head $cell $corner $netlist $run] ports lines
     lappend lines "x_cell [join $ports] $name"
 
     # Supplies
@@ -159,14 +166,14 @@ proc char::deck::Movers {cell corner pin edge} {
     variable start
     set lines {}
     foreach member [char::describe::group $cell $pin] {
-        set memberedge [expr {$member eq $pin ? $edge : [char::plan::Opposite $edge]}]
+        set memberedge [expr {[char::describe::polarity $cell $member] ? $edge : [char::plan::Opposite $edge]}]
         lappend lines "alter @v_$member\[pulse\] = [Ramp $corner $memberedge $start {$&ramp}]"
     }
     return $lines
 }
 
-# Transient, doubled until settled
-proc char::deck::Window {corner checks load} {
+# Transient, doubled until settled; the window counts from origin, the start of the event
+proc char::deck::Window {corner checks load {origin ""}} {
     variable start
     variable settle
     variable tries
@@ -175,10 +182,13 @@ proc char::deck::Window {corner checks load} {
     set vdd [dict get $corner vdd]
     set lines {}
     lappend lines "let settle = [Number [lindex $settle 0]] + $load * [Number [lindex $settle 1]]"
+    if {$origin eq ""} {
+        set origin [Number $start]
+    }
     lappend lines "let tries = 0"
     lappend lines "let done = 0"
     lappend lines "while done = 0"
-    lappend lines "  let stop = [Number $start] + ramp + settle"
+    lappend lines "  let stop = $origin + ramp + settle"
     lappend lines "  let step = stop / $steps"
     lappend lines "  tran \$&step \$&stop 0 \$&step"
     if {[llength $checks] == 0} {
@@ -389,7 +399,10 @@ proc char::deck::PowerControl {cell corner run} {
 }
 
 # Whole deck of one run
-proc char::deck::text {cell corner netlist run} {
+proc char::deck::text {cell corner netlist run {pulses {}}} {
+    if {[dict size [dict get $cell latch]]} {
+        return [char::latch::text $cell $corner $netlist $run $pulses]
+    }
     set lines [Bench $cell $corner $netlist $run]
     lappend lines "" ".control"
     set slews {}
@@ -419,8 +432,8 @@ proc char::deck::text {cell corner netlist run} {
 }
 
 # Deck and .spiceinit in a run folder
-proc char::deck::write {cell corner netlist run folder} {
-    set deck [text $cell $corner $netlist $run]
+proc char::deck::write {cell corner netlist run folder {pulses {}}} {
+    set deck [text $cell $corner $netlist $run $pulses]
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
     puts -nonewline $channel [spiceinit]

@@ -54,7 +54,10 @@ proc char::describe::Supply {name role} {
 
 proc char::describe::Input {name args} {
     variable current
-    set options [Options "input $name" $args {complement}]
+    set options [Options "input $name" $args {complement same}]
+    if {[dict exists $options complement] && [dict exists $options same]} {
+        error "input $name: give one of -complement and -same"
+    }
     NewName $name
     dict set current pins $name [dict merge [dict create direction input] $options]
 }
@@ -71,18 +74,21 @@ proc char::describe::Output {name args} {
 
 proc char::describe::Arc {related output args} {
     variable current
-    set options [Options "arc $related $output" $args {type sense when}]
+    set options [Options "arc $related $output" $args {type sense when energy}]
     foreach key {type sense} {
         if {![dict exists $options $key]} {
             error "arc $related $output: no -$key"
         }
     }
-    set types {combinational three_state_enable three_state_disable}
+    set types {combinational three_state_enable three_state_disable rising_edge falling_edge}
     if {[dict get $options type] ni $types} {
         error "arc $related $output: type must be one of $types"
     }
     if {[dict get $options sense] ni {positive_unate negative_unate non_unate}} {
         error "arc $related $output: unknown sense [dict get $options sense]"
+    }
+    if {[dict exists $options energy] && [dict get $options energy] ni {yes no}} {
+        error "arc $related $output: -energy takes yes or no"
     }
     dict lappend current arcs [dict merge [dict create related $related output $output] $options]
 }
@@ -109,10 +115,55 @@ proc char::describe::Power {pin args} {
 
 proc char::describe::Grid {args} {
     variable current
-    set options [Options grid $args {slews loads capacitance_slew}]
+    set options [Options grid $args {name slews loads capacitance_slew}]
     dict for {key value} $options {
-        dict set current grid $key [Numbers "grid -$key" $value]
+        if {$key eq "name"} {
+            if {![regexp {^[a-z][a-z0-9]*$} $value]} {
+                error "grid -name: give a lower-case word, not \"$value\""
+            }
+            dict set current grid name $value
+        } else {
+            dict set current grid $key [Numbers "grid -$key" $value]
+        }
     }
+}
+
+# Latch, bit-line pairs and constraint slews
+proc char::describe::Latch {state complement args} {
+    variable current
+    set options [Options "latch $state $complement" $args {enable data}]
+    foreach key {enable data} {
+        if {![dict exists $options $key]} {
+            error "latch $state $complement: no -$key"
+        }
+    }
+    if {[dict size [dict get $current latch]]} {
+        error "latch $state $complement: a cell has one latch"
+    }
+    foreach name [list $state $complement] {
+        NewName $name
+    }
+    if {$state eq $complement} {
+        error "latch $state $complement: the two names must differ"
+    }
+    dict set current latch [dict merge [dict create state $state complement $complement] $options]
+}
+
+proc char::describe::Pair {args} {
+    variable current
+    if {[llength $args] == 0} {
+        error "pair: name its pins"
+    }
+    dict lappend current pairs $args
+}
+
+proc char::describe::Constraint {args} {
+    variable current
+    set options [Options constraint $args {slews}]
+    if {![dict exists $options slews]} {
+        error "constraint: no -slews"
+    }
+    dict set current constraint [Numbers "constraint -slews" [dict get $options slews]]
 }
 
 proc char::describe::Verilog {text} {
@@ -125,7 +176,8 @@ proc char::describe::NewName {name} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
         error "bad pin name $name"
     }
-    if {[dict exists $current pins $name] || $name in [names [dict get $current supplies]]} {
+    if {[dict exists $current pins $name] || $name in [names [dict get $current supplies]]
+            || $name in [dict values [dict filter [dict get $current latch] key state complement]]} {
         error "pin $name is described twice"
     }
 }
@@ -148,8 +200,8 @@ proc char::describe::read {path {name ""}} {
         error "no description $path"
     }
     set current [dict create name $name area "" supplies {} pins {} arcs {} capacitance {} \
-        leakage {} power {} verilog "" \
-        grid [dict create slews {0.01 0.04 0.12 0.35 1.0} loads {0.0005 0.002 0.006 0.016 0.04} \
+        leakage {} power {} verilog "" latch {} pairs {} constraint {} \
+        grid [dict create name "" slews {0.01 0.04 0.12 0.35 1.0} loads {0.0005 0.002 0.006 0.016 0.04} \
             capacitance_slew 0.05]]
 
     set channel [open $path]
@@ -159,7 +211,7 @@ proc char::describe::read {path {name ""}} {
     set interp [interp create -safe]
     foreach {command target} {
         area Area supply Supply input Input output Output arc Arc capacitance Capacitance
-        leakage Leakage power Power grid Grid verilog Verilog
+        leakage Leakage power Power grid Grid verilog Verilog latch Latch pair Pair constraint Constraint
     } {
         interp alias $interp $command {} char::describe::$target
     }
@@ -197,22 +249,30 @@ proc char::describe::Check {cell} {
     if {[llength $inputs] == 0 || [llength [outputs $cell]] == 0} {
         error "a cell needs inputs and outputs"
     }
+    set named [concat $inputs [stored $cell]]
     dict for {name pin} [dict get $cell pins] {
-        if {[dict exists $pin complement]} {
-            set other [dict get $pin complement]
-            if {$other ni $inputs || [dict exists $cell pins $other complement]} {
-                error "input $name: complement $other must be an independent input"
+        foreach key {complement same} {
+            if {[dict exists $pin $key]} {
+                set other [dict get $pin $key]
+                if {$other ni [independent $cell]} {
+                    error "input $name: $key $other must be an independent input"
+                }
             }
         }
         foreach key {function three_state} {
             if {[dict exists $pin $key]} {
                 foreach used [char::logic::pins [dict get $pin $key]] {
-                    if {$used ni $inputs} {
+                    if {$used ni $named} {
                         error "output $name: $key uses $used, which is no input"
                     }
                 }
             }
         }
+    }
+    if {[dict size [dict get $cell latch]]} {
+        CheckLatch $cell
+    } elseif {[llength [dict get $cell pairs]] || [llength [dict get $cell constraint]]} {
+        error "pairs and constraints need a latch"
     }
     foreach arc [dict get $cell arcs] {
         if {[dict get $arc related] ni [independent $cell]} {
@@ -223,6 +283,10 @@ proc char::describe::Check {cell} {
         }
         if {[string match three_state* [dict get $arc type]] && ![dict exists $cell pins [dict get $arc output] three_state]} {
             error "arc to [dict get $arc output]: three-state arc on an output without three_state"
+        }
+        if {[string match *_edge [dict get $arc type]]
+                && ([dict size [dict get $cell latch]] == 0 || [dict get $arc related] ne [dict get $cell latch enable])} {
+            error "arc from [dict get $arc related]: an edge arc starts at the enable of a latch"
         }
     }
     foreach entry [concat [dict get $cell capacitance] [dict get $cell power]] {
@@ -237,6 +301,34 @@ proc char::describe::Check {cell} {
     }
     if {[dict get $cell verilog] eq ""} {
         error "no verilog"
+    }
+}
+
+proc char::describe::CheckLatch {cell} {
+    set latch [dict get $cell latch]
+    foreach key {enable data} {
+        if {[dict get $latch $key] ni [independent $cell]} {
+            error "latch: -$key [dict get $latch $key] must be an independent input"
+        }
+    }
+    if {[dict get $latch enable] eq [dict get $latch data]} {
+        error "latch: enable and data must differ"
+    }
+    set lines [group $cell [dict get $latch data]]
+    set paired {}
+    foreach pair [dict get $cell pairs] {
+        foreach pin $pair {
+            if {$pin ni $lines || $pin in $paired} {
+                error "pair $pair: $pin is no line of [dict get $latch data], or is paired twice"
+            }
+            lappend paired $pin
+        }
+    }
+    if {[lsort $paired] ne [lsort $lines]} {
+        error "pairs must hold every line of [dict get $latch data]: $lines"
+    }
+    if {[llength [dict get $cell constraint]] == 0} {
+        error "a latch needs constraint -slews"
     }
 }
 
@@ -261,42 +353,79 @@ proc char::describe::outputs {cell} {
     return $result
 }
 
-# Inputs that are no complement of another
+# Names of the stored value and its complement
+proc char::describe::stored {cell} {
+    set latch [dict get $cell latch]
+    if {[dict size $latch] == 0} {
+        return {}
+    }
+    return [list [dict get $latch state] [dict get $latch complement]]
+}
+
+# Inputs that follow no other
 proc char::describe::independent {cell} {
     set result {}
     foreach name [inputs $cell] {
-        if {![dict exists $cell pins $name complement]} {
+        if {![dict exists $cell pins $name complement] && ![dict exists $cell pins $name same]} {
             lappend result $name
         }
     }
     return $result
 }
 
-# An independent input with the inputs that are its complement
+# An independent input with the inputs that follow it
 proc char::describe::group {cell name} {
     set result [list $name]
     foreach other [inputs $cell] {
-        if {[dict exists $cell pins $other complement] && [dict get $cell pins $other complement] eq $name} {
-            lappend result $other
+        foreach key {complement same} {
+            if {[dict exists $cell pins $other $key] && [dict get $cell pins $other $key] eq $name} {
+                lappend result $other
+            }
         }
     }
     return $result
 }
 
-# Levels of complement inputs
+# 1 where an input moves with the independent input it follows, 0 where against it
+proc char::describe::polarity {cell name} {
+    return [expr {![dict exists $cell pins $name complement]}]
+}
+
+# Levels of the inputs that follow others
 proc char::describe::complete {cell levels} {
     foreach name [inputs $cell] {
-        if {[dict exists $cell pins $name complement]} {
-            set other [dict get $cell pins $name complement]
-            if {[dict exists $levels $other]} {
-                dict set levels $name [expr {![dict get $levels $other]}]
+        foreach key {complement same} {
+            if {[dict exists $cell pins $name $key]} {
+                set other [dict get $cell pins $name $key]
+                if {[dict exists $levels $other]} {
+                    dict set levels $name [expr {$key eq "same" ? [dict get $levels $other] : ![dict get $levels $other]}]
+                }
             }
         }
     }
     return $levels
 }
 
-# Legal side states that the when allows
+# Levels of inputs, stored value and outputs, for when strings
+proc char::describe::known {cell levels} {
+    set result [complete $cell $levels]
+    foreach name [outputs $cell] {
+        dict set result $name [lindex [output $cell $name $levels] 0]
+    }
+    return $result
+}
+
+# Whether a state leaves the stored value free: the latch is shut, or its enable moves
+proc char::describe::Holding {cell levels except} {
+    set latch [dict get $cell latch]
+    if {[dict size $latch] == 0} {
+        return 0
+    }
+    set enable [dict get $latch enable]
+    return [expr {$enable in $except || ([dict exists $levels $enable] && ![dict get $levels $enable])}]
+}
+
+# Legal side states that the when allows, with the stored value where the latch holds
 proc char::describe::states {cell except {when ""}} {
     set free {}
     foreach name [independent $cell] {
@@ -313,16 +442,23 @@ proc char::describe::states {cell except {when ""}} {
     }
     set result {}
     foreach levels [char::logic::assignments $free] {
-        if {$when ne ""} {
-            set probe $levels
-            foreach name $except {
-                dict set probe $name 0
-            }
-            if {![char::logic::evaluate $when [complete $cell $probe]]} {
-                continue
-            }
+        set variants [list $levels]
+        if {[Holding $cell $levels $except]} {
+            set state [lindex [stored $cell] 0]
+            set variants [list [dict merge $levels [dict create $state 0]] [dict merge $levels [dict create $state 1]]]
         }
-        lappend result $levels
+        foreach levels $variants {
+            if {$when ne ""} {
+                set probe $levels
+                foreach name $except {
+                    dict set probe $name 0
+                }
+                if {![char::logic::evaluate $when [known $cell $probe]]} {
+                    continue
+                }
+            }
+            lappend result $levels
+        }
     }
     return $result
 }
@@ -330,6 +466,20 @@ proc char::describe::states {cell except {when ""}} {
 # Output value and whether it floats
 proc char::describe::output {cell name levels} {
     set levels [complete $cell $levels]
+    set latch [dict get $cell latch]
+    if {[dict size $latch]} {
+        lassign [stored $cell] state complement
+        set enable [dict get $latch enable]
+        if {[dict exists $levels $enable] && [dict get $levels $enable]} {
+            set value [dict get $levels [dict get $latch data]]
+        } elseif {[dict exists $levels $state]} {
+            set value [dict get $levels $state]
+        } else {
+            error "output $name: no stored value in $levels"
+        }
+        dict set levels $state $value
+        dict set levels $complement [expr {!$value}]
+    }
     set pin [dict get $cell pins $name]
     set floating 0
     if {[dict exists $pin three_state]} {

@@ -41,6 +41,18 @@ proc char::liberty::lefarea {path cell} {
     error "$path: no SIZE for MACRO $cell"
 }
 
+# Area from a size given by hand as WIDTH HEIGHT, in um
+proc char::liberty::sizearea {size cell} {
+    if {[llength $size] != 2} {
+        error "size of $cell: give width and height, not \"$size\""
+    }
+    lassign $size width height
+    if {![string is double -strict $width] || ![string is double -strict $height] || $width <= 0 || $height <= 0} {
+        error "size of $cell: \"$size\" is no width and height"
+    }
+    return [expr {$width * $height}]
+}
+
 # Slowest case at a grid point
 proc char::liberty::slowest {table cases slew load} {
     set best ""
@@ -81,6 +93,8 @@ proc char::liberty::ArcTables {cell corner run table} {
     set vdd [dict get $corner vdd]
     set loads [dict get $cell grid loads]
     set type [dict get $run arc type]
+    set powered [expr {$type in {combinational rising_edge falling_edge}
+        && !([dict exists $run arc energy] && [dict get $run arc energy] eq "no")}]
     set result {}
     foreach edge {rise fall} {
         set cases [Cases $run output_edge $edge]
@@ -101,12 +115,14 @@ proc char::liberty::ArcTables {cell corner run table} {
                 if {$type ne "three_state_disable"} {
                     lappend transitionrow [expr {abs([dict get $fields transition]) * 1e9}]
                 }
-                if {$type eq "combinational"} {
+                if {$powered} {
                     set load [expr {[lindex $loads $j] * 1e-12}]
                     set values {}
                     foreach other $cases {
                         set fields [dict get $table [list $other $i $j]]
-                        lappend values [expr {[dict get $fields energy] - [dict get $fields leakage] * [dict get $fields window] - 0.5 * $load * $vdd * $vdd}]
+                        lassign [Beside $cell $run $other] count beside
+                        set value [expr {[dict get $fields energy] - [dict get $fields leakage] * [dict get $fields window] - 0.5 * ($load + $beside) * $vdd * $vdd}]
+                        lappend values [expr {$value / $count}]
                     }
                     lappend energyrow [expr {[Greatest $values] * 1e12}]
                 }
@@ -119,11 +135,37 @@ proc char::liberty::ArcTables {cell corner run table} {
         if {$type ne "three_state_disable"} {
             dict set result ${edge}_transition $transitions
         }
-        if {$type eq "combinational"} {
+        if {$powered} {
             dict set result ${edge}_power $energies
         }
     }
     return $result
+}
+
+# Outputs that switch with the arc's output in a case, and the lightest load of each other one.
+# A latch's nodes flip together on a write, so each output carries its share of the energy.
+proc char::liberty::Beside {cell run index} {
+    set case [lindex [dict get $run cases] $index]
+    set related [dict get $run arc related]
+    lassign [char::plan::Levels $related [dict get $case related_edge]] before after
+    set lightest [expr {[lindex [dict get $cell grid loads] 0] * 1e-12}]
+    set count 0
+    set beside 0.0
+    foreach output [char::describe::outputs $cell] {
+        set first [char::describe::output $cell $output [dict merge [dict get $case levels] $before]]
+        set second [char::describe::output $cell $output [dict merge [dict get $case levels] $after]]
+        if {$first eq $second} {
+            continue
+        }
+        incr count
+        if {$output ne [dict get $run arc output]} {
+            set beside [expr {$beside + $lightest}]
+        }
+    }
+    if {$count == 0} {
+        error "arc [dict get $run name] case $index: no output switches"
+    }
+    return [list $count $beside]
 }
 
 # Pin capacitance in pF
@@ -132,14 +174,10 @@ proc char::liberty::Capacitances {corner run table} {
     set result {}
     set index 0
     foreach case [dict get $run cases] {
-        set mover [dict get $case mover]
         foreach pin [dict get $case pins] {
             set fields [dict get $table [list $index $pin]]
             set charge [expr {-([dict get $fields charge] - [dict get $fields standing] * [dict get $fields window])}]
-            set edge [dict get $case edge]
-            if {$pin ne $mover} {
-                set edge [char::plan::Opposite $edge]
-            }
+            set edge [dict get $case edges $pin]
             if {($edge eq "rise") != ($charge > 0)} {
                 error "capacitance of $pin: a $edge edge took a charge of $charge C"
             }
@@ -189,7 +227,7 @@ proc char::liberty::InputEnergy {cell run table} {
 
 # Figures of a cell at a corner
 proc char::liberty::measure {cell corner folder} {
-    set data [dict create arcs {} capacitance {} leakage {} power {}]
+    set data [dict create arcs {} capacitance {} leakage {} power {} pulse {} constraints {}]
     foreach run [char::plan::runs $cell] {
         set path [file join $folder [dict get $run name] results.txt]
         set table [char::results::table $cell $corner $run $path]
@@ -211,6 +249,14 @@ proc char::liberty::measure {cell corner folder} {
             }
             power {
                 dict lappend data power [list [dict get $run entry] [InputEnergy $cell $run $table]]
+            }
+            pulse {
+                dict set data pulse [char::latch::shortest $cell $run $table]
+            }
+            constraint {
+                set count [llength [dict get $cell constraint]]
+                set key [list [dict get $run check] [lindex [dict get $run pair] 0] [dict get $run data]]
+                dict set data constraints $key [char::latch::guarded [char::latch::worst [dict get $run name] [char::latch::bounds $run $table] $count $count]]
             }
         }
     }
@@ -242,8 +288,15 @@ proc char::liberty::Templates {cell} {
     set slews [dict get $cell grid slews]
     set loads [dict get $cell grid loads]
     set size [llength $slews]x[llength $loads]
+    set name [dict get $cell grid name]
+    if {$name ne ""} {
+        set size ${name}_$size
+    }
+    set constrained [dict get $cell constraint]
+    set count [llength $constrained]
     return [dict create delay delay_$size energy energy_$size input energy_[llength $slews] \
-        slews $slews loads $loads]
+        constraint constraint_${count}x$count pulse pulse_$count \
+        slews $slews loads $loads constrained $constrained]
 }
 
 proc char::liberty::Header {corner cells} {
@@ -283,29 +336,48 @@ proc char::liberty::Header {corner cells} {
     }
     lappend lines "    slew_derate_from_library : 1;"
 
-    # Templates of every grid in use
+    # Templates of every grid in use; a name that two grids would share fails
     set done {}
     foreach cell $cells {
         set templates [Templates $cell]
-        if {[dict get $templates delay] in $done} {
-            continue
-        }
-        lappend done [dict get $templates delay]
         set slews [dict get $templates slews]
         set loads [dict get $templates loads]
-        lappend lines {*}[Group "    " "lu_table_template (\"[dict get $templates delay]\")" [list \
-            "        variable_1 : input_net_transition;" \
-            "        variable_2 : total_output_net_capacitance;" \
-            "        index_1 ([List $slews]);" \
-            "        index_2 ([List $loads]);"]]
-        lappend lines {*}[Group "    " "power_lut_template (\"[dict get $templates energy]\")" [list \
-            "        variable_1 : input_transition_time;" \
-            "        variable_2 : total_output_net_capacitance;" \
-            "        index_1 ([List $slews]);" \
-            "        index_2 ([List $loads]);"]]
-        lappend lines {*}[Group "    " "power_lut_template (\"[dict get $templates input]\")" [list \
-            "        variable_1 : input_transition_time;" \
-            "        index_1 ([List $slews]);"]]
+        set groups [list \
+            lu_table_template delay [list \
+                "        variable_1 : input_net_transition;" \
+                "        variable_2 : total_output_net_capacitance;" \
+                "        index_1 ([List $slews]);" \
+                "        index_2 ([List $loads]);"] \
+            power_lut_template energy [list \
+                "        variable_1 : input_transition_time;" \
+                "        variable_2 : total_output_net_capacitance;" \
+                "        index_1 ([List $slews]);" \
+                "        index_2 ([List $loads]);"] \
+            power_lut_template input [list \
+                "        variable_1 : input_transition_time;" \
+                "        index_1 ([List $slews]);"]]
+        set constrained [dict get $templates constrained]
+        if {[llength $constrained]} {
+            lappend groups lu_table_template constraint [list \
+                "        variable_1 : related_pin_transition;" \
+                "        variable_2 : constrained_pin_transition;" \
+                "        index_1 ([List $constrained]);" \
+                "        index_2 ([List $constrained]);"]
+            lappend groups lu_table_template pulse [list \
+                "        variable_1 : related_pin_transition;" \
+                "        index_1 ([List $constrained]);"]
+        }
+        foreach {type key body} $groups {
+            set name [dict get $templates $key]
+            if {[dict exists $done $name]} {
+                if {[dict get $done $name] ne $body} {
+                    error "two grids would share the template name $name"
+                }
+                continue
+            }
+            dict set done $name $body
+            lappend lines {*}[Group "    " "$type (\"$name\")" $body]
+        }
     }
     return $lines
 }
@@ -341,6 +413,14 @@ proc char::liberty::Cell {cell corner area data} {
             lappend body "            physical_connection : \"device_layer\";"
         }
         lappend lines {*}[Group "        " "pg_pin (\"$pin\")" $body]
+    }
+
+    # Storage
+    set latch [dict get $cell latch]
+    if {[dict size $latch]} {
+        lappend lines {*}[Group "        " "latch (\"[dict get $latch state]\", \"[dict get $latch complement]\")" [list \
+            "            enable : \"[dict get $latch enable]\";" \
+            "            data_in : \"[dict get $latch data]\";"]]
     }
     set power ""
     set ground ""
@@ -421,7 +501,50 @@ proc char::liberty::Cell {cell corner area data} {
             }
             lappend body {*}[Group "            " "internal_power ()" $energy]
         }
+        lappend body {*}[Constraints $cell $data $pin]
         lappend lines {*}[Group "        " "pin (\"$pin\")" $body]
+    }
+    return $lines
+}
+
+# Setup and hold of a bit line and the shortest pulse of the enable, as timing groups
+proc char::liberty::Constraints {cell data pin} {
+    set latch [dict get $cell latch]
+    if {[dict size $latch] == 0} {
+        return {}
+    }
+    set templates [Templates $cell]
+    set slews [dict get $templates constrained]
+    set enable [dict get $latch enable]
+    set lines {}
+    if {$pin eq $enable} {
+        if {[llength [dict get $data pulse]] != [llength $slews]} {
+            error "no shortest pulse of $pin"
+        }
+        set timing [list "                related_pin : \"$enable\";" "                timing_type : \"min_pulse_width\";"]
+        lappend timing {*}[Table "                " rise_constraint [dict get $templates pulse] $slews "" [dict get $data pulse]]
+        lappend lines {*}[Group "            " "timing ()" $timing]
+    }
+    foreach pair [dict get $cell pairs] {
+        if {$pin ni $pair} {
+            continue
+        }
+        set polarity [char::describe::polarity $cell $pin]
+        foreach check {setup hold} {
+            set timing [list "                related_pin : \"$enable\";" "                timing_type : \"${check}_falling\";"]
+            foreach edge {rise fall} {
+                # Setup writes the level its edge brings, hold keeps the level its edge leaves
+                set level [expr {($edge eq "rise") == ($check eq "setup")}]
+                set written [expr {$polarity ? $level : !$level}]
+                set key [list $check [lindex $pair 0] $written]
+                if {![dict exists $data constraints $key]} {
+                    error "no $check of $pin writing $written"
+                }
+                lappend timing {*}[Table "                " ${edge}_constraint [dict get $templates constraint] \
+                    $slews $slews [dict get $data constraints $key]]
+            }
+            lappend lines {*}[Group "            " "timing ()" $timing]
+        }
     }
     return $lines
 }

@@ -20,15 +20,16 @@ proc char::plan::ArcCases {cell arc} {
     set type [dict get $arc type]
     set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
 
+    set edges [switch -- $type {rising_edge {list rise} falling_edge {list fall} default {list rise fall}}]
     set cases {}
     foreach levels [char::describe::states $cell [list $related] $when] {
-        foreach edge {rise fall} {
+        foreach edge $edges {
             lassign [Levels $related $edge] before after
             lassign [char::describe::output $cell $output [dict merge $levels $before]] value0 float0
             lassign [char::describe::output $cell $output [dict merge $levels $after]] value1 float1
             set case [dict create levels $levels related_edge $edge]
             switch -- $type {
-                combinational {
+                combinational - rising_edge - falling_edge {
                     if {$float0 || $float1 || $value0 == $value1} {
                         continue
                     }
@@ -70,7 +71,7 @@ proc char::plan::ArcCases {cell arc} {
     # Declared sense against the cases
     set senses {}
     foreach case $cases {
-        if {$type eq "combinational"} {
+        if {$type in {combinational rising_edge falling_edge}} {
             set same [expr {[dict get $case related_edge] eq [dict get $case output_edge]}]
         } else {
             set same [expr {[dict get $case related_edge] eq "rise"}]
@@ -98,7 +99,7 @@ proc char::plan::CapacitanceCases {cell entry} {
                 error "capacitance $pin: the output is driven in state $levels"
             }
             foreach edge {rise fall} {
-                lappend cases [dict create levels $levels mover $pin edge $edge pins [list $pin]]
+                lappend cases [dict create levels $levels mover $pin edge $edge pins [list $pin] edges [dict create $pin $edge]]
             }
         }
     } else {
@@ -108,7 +109,11 @@ proc char::plan::CapacitanceCases {cell entry} {
         set group [char::describe::group $cell $pin]
         foreach levels [char::describe::states $cell [list $pin] $when] {
             foreach edge {rise fall} {
-                lappend cases [dict create levels $levels mover $pin edge $edge pins $group]
+                set edges {}
+                foreach member $group {
+                    dict set edges $member [expr {[char::describe::polarity $cell $member] ? $edge : [Opposite $edge]}]
+                }
+                lappend cases [dict create levels $levels mover $pin edge $edge pins $group edges $edges]
             }
         }
     }
@@ -193,6 +198,9 @@ proc char::plan::runs {cell} {
         }
         lappend names $name
         lappend runs [dict create name $name kind power entry $entry cases [PowerCases $cell $entry]]
+    }
+    if {[dict size [dict get $cell latch]]} {
+        lappend runs {*}[char::latch::runs $cell]
     }
     return $runs
 }

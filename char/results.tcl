@@ -71,7 +71,7 @@ proc char::results::read {path cell corner run} {
         if {$type eq "unsettled"} {
             error "$where: output did not settle ([lrange $words 1 end])"
         }
-        if {$type ni {point charge leakage}} {
+        if {$type ni {point charge leakage node search}} {
             error "$where: cannot read \"$line\""
         }
         set fields {}
@@ -83,6 +83,9 @@ proc char::results::read {path cell corner run} {
                 error "$where: $key given twice"
             }
             if {$key eq "pin"} {
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+                    error "$where: bad pin name \"$value\""
+                }
                 dict set fields $key $value
             } else {
                 dict set fields $key [Value $value "$where $key"]
@@ -156,6 +159,8 @@ proc char::results::table {cell corner run path} {
             set type [dict get $run arc type]
             set required [dict get {
                 combinational {delay transition energy leakage window}
+                rising_edge {delay transition energy leakage window}
+                falling_edge {delay transition energy leakage window}
                 three_state_enable {delay transition}
                 three_state_disable {delay origin}
             } $type]
@@ -177,10 +182,32 @@ proc char::results::table {cell corner run path} {
             }
         }
         leakage {
+            set nodes [Split records node]
             set table [Collect $records leakage {case} {power} $path]
             foreach case $cases {
                 lappend keys [list $case]
             }
+            if {[dict size [dict get $cell latch]]} {
+                Held $cell $corner $run [Collect $nodes node {case pin} {volts} $path] $path
+            } elseif {[llength $nodes]} {
+                error "$path: unexpected node record"
+            }
+        }
+        pulse - constraint {
+            set table [Collect $records search {case related constrained} \
+                {top bottom stored_top stored_bottom pass fail runs} $path]
+            set points [Range [llength [dict get $cell constraint]]]
+            set columns [expr {[dict get $run kind] eq "pulse" ? {0} : $points}]
+            foreach case $cases {
+                foreach related $points {
+                    foreach constrained $columns {
+                        lappend keys [list $case $related $constrained]
+                    }
+                }
+            }
+            Expect $table $keys $path
+            char::latch::bounds $run $table
+            return $table
         }
         power {
             set table [Collect $records point {case slew load} {energy leakage window} $path]
@@ -193,4 +220,43 @@ proc char::results::table {cell corner run path} {
     }
     Expect $table $keys $path
     return $table
+}
+
+# Records of one type, taken out of the list
+proc char::results::Split {name type} {
+    upvar 1 $name records
+    set found {}
+    set rest {}
+    foreach record $records {
+        if {[lindex $record 0] eq $type} {
+            lappend found $record
+        } else {
+            lappend rest $record
+        }
+    }
+    set records $rest
+    return $found
+}
+
+# Every stored node of every leakage state within the rail share of its level
+proc char::results::Held {cell corner run nodes path} {
+    set vdd [dict get $corner vdd]
+    set index 0
+    foreach case [dict get $run cases] {
+        foreach pin [char::describe::outputs $cell] {
+            set key [list $index $pin]
+            if {![dict exists $nodes $key]} {
+                error "$path: no level of $pin in state [dict get $case when]"
+            }
+            set level [lindex [char::describe::output $cell $pin [dict get $case levels]] 0]
+            set volts [dict get $nodes $key volts]
+            if {abs($volts - $level * $vdd) > $::char::latch::rail * $vdd} {
+                error "$path: state [dict get $case when] is lost, $pin is at $volts V"
+            }
+        }
+        incr index
+    }
+    if {[dict size $nodes] != $index * [llength [char::describe::outputs $cell]]} {
+        error "$path: [dict size $nodes] node levels where [expr {$index * [llength [char::describe::outputs $cell]]}] were expected"
+    }
 }

@@ -61,6 +61,13 @@ proc char::verilog::Paths {cell pin} {
         if {[lsort $types] eq "combinational"} {
             set timing [Timing $pin $name combinational]
             set delays [list [Delay $timing cell_rise] [Delay $timing cell_fall]]
+        } elseif {[lsort $types] in {rising_edge falling_edge}} {
+            set type [lindex $types 0]
+            set timing [Timing $pin $name $type]
+            set delays [list [Delay $timing cell_rise] [Delay $timing cell_fall]]
+            set edge [dict get {rising_edge posedge falling_edge negedge} $type]
+            lappend lines "        ($edge $name => ($output [Polarity $cell $output]: [dict get $cell latch data])) = ([join $delays {, }]);"
+            continue
         } elseif {[lsort $types] eq "three_state_disable three_state_enable"} {
             set enable [Timing $pin $name three_state_enable]
             set disable [Timing $pin $name three_state_disable]
@@ -72,6 +79,64 @@ proc char::verilog::Paths {cell pin} {
             error "no Verilog path for arcs [lsort $types] from $name to $output"
         }
         lappend lines "        ($name => $output) = ([join $delays {, }]);"
+    }
+    return $lines
+}
+
+# Sign of a latch output against its data
+proc char::verilog::Polarity {cell output} {
+    set function [string trim [dict get $cell pins $output function]]
+    lassign [char::describe::stored $cell] state complement
+    if {$function eq $state} {
+        return +
+    }
+    if {$function eq $complement} {
+        return -
+    }
+    error "output $output of a latch is neither [join [char::describe::stored $cell] { nor }]"
+}
+
+# Largest entry of the tables of a timing group, in ns
+proc char::verilog::largest {timing names} {
+    set result ""
+    foreach name $names {
+        foreach table [char::liberty::children $timing $name] {
+            foreach row [char::liberty::values $table] {
+                foreach value $row {
+                    if {$result eq "" || $value > $result} {
+                        set result $value
+                    }
+                }
+            }
+        }
+    }
+    if {$result eq ""} {
+        error "timing group of [char::liberty::attribute $timing timing_type] has no $names"
+    }
+    return [format %.6g $result]
+}
+
+# Timing checks of an input pin: setup and hold on the closing edge, and the pulse width
+proc char::verilog::Checks {pin} {
+    set name [lindex $pin 1 0]
+    set lines {}
+    foreach timing [char::liberty::children $pin timing] {
+        set type [char::liberty::attribute $timing timing_type]
+        set related [char::liberty::attribute $timing related_pin]
+        switch -- $type {
+            setup_falling {
+                lappend lines "        \$setup($name, negedge $related, [largest $timing {rise_constraint fall_constraint}]);"
+            }
+            hold_falling {
+                lappend lines "        \$hold(negedge $related, $name, [largest $timing {rise_constraint fall_constraint}]);"
+            }
+            min_pulse_width {
+                lappend lines "        \$width(posedge $related, [largest $timing rise_constraint]);"
+            }
+            default {
+                error "no Verilog check for $type of $name"
+            }
+        }
     }
     return $lines
 }
@@ -108,6 +173,13 @@ proc char::verilog::text {cell library} {
             error "Liberty cell $name has no pin $output"
         }
         lappend lines {*}[Paths $cell [lindex $pins 0]]
+    }
+    foreach input [char::describe::inputs $cell] {
+        set pins [char::liberty::children $liberty pin $input]
+        if {[llength $pins] != 1} {
+            error "Liberty cell $name has no pin $input"
+        }
+        lappend lines {*}[Checks [lindex $pins 0]]
     }
     lappend lines "    endspecify"
     lappend lines "endmodule"

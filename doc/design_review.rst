@@ -35,9 +35,11 @@ part that will bring it, and the case stands on signoff/pending until then.
        bit moving together; rm_trinv_1 has legal EN ^ ENB. The constraint
        bench checks setup, hold and pulse width, which signoff does not
        simulate under vectors.
-     - rm_trinv_1: signoff logic and arcs with legal EN ^ ENB, in
-       ``make test``. rm_dice and rm_word8 vectors, the constraints bench
-       and the unsimulated-arc test come with those cells.
+     - ``make test``: signoff logic and arcs on rm_trinv_1 with legal
+       EN ^ ENB and on rm_dice with its own vectors; the constraints bench
+       (row dice_constraints) at tt and ss; tools/unsimulated.tcl, which
+       fails when the arcs check notes a delay arc of rm_dice as not
+       simulated. rm_word8's vectors come with that cell (part 3).
    * - DR-3
      - Full-width implant strips cover a joint group's own taps, so
        n/psdm.8 flags both taps of every tapped cell.
@@ -105,12 +107,15 @@ part that will bring it, and the case stands on signoff/pending until then.
    * - S-1
      - Only BL1 has setup and hold, so a late BL2 pair leaves the nodes
        near 1100 after writing 1 over 0101, the cell restores 0101, and the
-       write is lost with no timing violation.
+       write is lost with no timing violation. A tt trial on the hand
+       netlist lost the write with the group 2 pair 0.42 ns late.
      - high
-     - Not built yet. rm_dice and rm_word8 Liberty must give all four bit
-       lines setup and hold against WL, characterised and benched with each
-       group's pair late while the other is steady.
-     - pending row dice:bitline_constraints (rm_dice, next issue)
+     - rm_dice Liberty gives all four bit lines setup and hold against the
+       falling WL, each pair characterised late while the other is steady.
+       rm_word8 takes the same rule when it is built.
+     - trials-1 in the unit tests; the constraints bench (row
+       dice_constraints) at tt and ss; pending row dice:word_bitline for
+       rm_word8
    * - S-2
      - Standard-threshold pull-ups cannot meet the leakage row. A 1 um
        pfet_01v8 leaks 280 pA off at tt and 5.1 nA at ss, against 1.5 pA and
@@ -125,13 +130,14 @@ part that will bring it, and the case stands on signoff/pending until then.
        the compare bench's leakage_ratio (part 5)
    * - S-3
      - rm_dice's write constraints ignore the load on A to D, which are
-       both storage nodes and pins; 30 fF of wire on a node can stretch the
-       write past a pulse that Liberty allows.
+       both storage nodes and pins. A tt trial wrote 1 over 0101 with a
+       60 ps WL pulse at 2 fF a node and lost it at 30 fF a node.
      - high
-     - Not built yet. rm_dice setup, hold and pulse are characterised at
-       max_capacitance on the storage pins, unequal loads included, and the
-       constraints bench runs at that load.
-     - pending row dice:loaded_constraints (rm_dice, next issue)
+     - rm_dice setup, hold and pulse width are characterised at
+       max_capacitance on the storage pins, with unequal loads too, and the
+       constraints bench runs at max_capacitance.
+     - trials-2 in the unit tests; the constraints bench (row
+       dice_constraints) at tt and ss
    * - S-4
      - The comparison supplies IN2 ready-made, so the eight key inverters a
        user must add are missing from delay, energy, leakage and area.

@@ -91,7 +91,10 @@ proc paint::wells {width} {
 }
 
 # Implant strips across the whole width; a tapped cell passes its tap columns
-proc paint::implants {width {threshold standard} {taps {}}} {
+proc paint::implants {width {threshold standard} {taps {}} {npc {}}} {
+    if {$npc eq ""} {
+        set npc [list $tracks::npc_bottom $tracks::npc_top]
+    }
     set nsdm {}
     set psdm {}
     set left 0
@@ -115,7 +118,7 @@ proc paint::implants {width {threshold standard} {taps {}}} {
     }
     hint NSDM $nsdm
     hint PSDM $psdm
-    hint NPC [list [list 0 $tracks::npc_bottom $width $tracks::npc_top]]
+    hint NPC [list [list 0 [lindex $npc 0] $width [lindex $npc 1]]]
     if {$threshold eq "high"} {
         hint HVTP [list [list 0 $tracks::hvtp_bottom $width $tracks::hvtp_top]]
     }

@@ -25,6 +25,8 @@ namespace eval tracks {
     variable hvtp_top 2.72
     variable npc_bottom 0.975
     variable npc_top 1.345
+    # NPC over all three pad levels of the DICE band, reaching the kit's strip
+    variable npc_band {0.745 1.93}
 
     # Tap column, from the kit's tapvpwrvgnd_1. Its strips swap type: psdm
     # under the substrate tap and nsdm over the well tap, with a sliver of
@@ -53,7 +55,8 @@ namespace eval tracks {
 
     # device sizes (width), every length gate_length
     variable sizes [dict create \
-        rm_trinv_1 {n 0.42 p 0.75}]
+        rm_trinv_1 {n 0.42 p 0.75} \
+        rm_dice {n 0.42 p 0.42}]
 
     # Leaf pins on met1: x of each pin strip centre and the strip's y
     # extent. Leaves use no met2 or above.

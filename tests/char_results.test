@@ -59,9 +59,9 @@ foreach {number name message} {
 proc arc_run {type edges} {
     set list {}
     foreach edge $edges {
-        lappend list [dict create output_edge $edge]
+        lappend list [dict create output_edge $edge related_edge [char::plan::Opposite $edge] levels {EN 1}]
     }
-    return [dict create name test kind arc arc [dict create type $type] cases $list]
+    return [dict create name test kind arc arc [dict create type $type related A output Z] cases $list]
 }
 
 proc point {delay transition {energy 0}} {
@@ -105,9 +105,9 @@ test char-results-23 {cell_rise and cell_fall come from their own output edges} 
 
 proc charge_run {} {
     return [dict create cases [list \
-        [dict create mover EN edge rise pins {EN ENB}] \
-        [dict create mover EN edge rise pins {EN ENB}] \
-        [dict create mover EN edge fall pins {EN ENB}]]]
+        [dict create mover EN edge rise pins {EN ENB} edges {EN rise ENB fall}] \
+        [dict create mover EN edge rise pins {EN ENB} edges {EN rise ENB fall}] \
+        [dict create mover EN edge fall pins {EN ENB} edges {EN fall ENB rise}]]]
 }
 
 proc charges {first second} {
@@ -141,7 +141,7 @@ test char-results-25 {a rising edge that gives back charge fails} -body {
 test char-results-26 {standing current is taken out of the charge} -body {
     set table [dict create {0 A} [dict create charge -2.8e-15 standing -1e-6 window 1e-9] \
         {1 A} [dict create charge 1.8e-15 standing 0 window 1e-9]]
-    set run [dict create cases [list [dict create mover A edge rise pins A] [dict create mover A edge fall pins A]]]
+    set run [dict create cases [list [dict create mover A edge rise pins A edges {A rise}] [dict create mover A edge fall pins A edges {A fall}]]]
     format %.4f [dict get [char::liberty::Capacitances $corner $run $table] A rise]
 } -result 0.0010
 

@@ -1,0 +1,626 @@
+# Setup, hold and pulse width of the storage cells against their Liberty
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {corners liberty deck results} {
+    source [file join $root char $part.tcl]
+}
+
+namespace eval constraints {
+    # Cells under test; pairs give the true line first, nodes their level at stored 1
+    variable cells {
+        rm_dice {
+            figure dice_failures
+            write WL
+            pairs {{BL1 nBL1} {BL2 nBL2}}
+            supplies {VPWR 1 VPB 1 VGND 0 VNB 0}
+            nodes {A 1 B 0 C 1 D 0}
+        }
+    }
+
+    variable shortfall 0.3
+    # Least shortfall, so that a constraint near zero still moves far enough to matter
+    variable floor 5e-12
+
+    # Stored: every node this share of vdd from its rail
+    variable rail 0.1
+    # Judged after the last edge
+    variable settle 3e-9
+    # Quiet time between steps
+    variable gap 3e-10
+    # Transient step
+    variable step 5e-12
+}
+
+# Liberty
+
+proc constraints::TimeUnit {library} {
+    set text [string trim [char::liberty::attribute $library time_unit]]
+    if {![regexp {^([0-9.]+)\s*(ps|ns|us)$} $text -> number unit]} {
+        error "Liberty time_unit \"$text\" is not understood"
+    }
+    return [expr {$number * [dict get {ps 1e-12 ns 1e-9 us 1e-6} $unit]}]
+}
+
+proc constraints::CapacitanceUnit {library} {
+    foreach {key value} [lindex $library 2] {
+        if {$key eq "capacitive_load_unit"} {
+            lassign $value number unit
+            set scales {ff 1e-15 pf 1e-12}
+            set unit [string tolower $unit]
+            if {![string is double -strict $number] || ![dict exists $scales $unit]} {
+                error "Liberty capacitive_load_unit \"$value\" is not understood"
+            }
+            return [expr {$number * [dict get $scales $unit]}]
+        }
+    }
+    error "Liberty has no capacitive_load_unit"
+}
+
+proc constraints::Number {group name} {
+    set value [char::liberty::attribute $group $name]
+    if {![string is double -strict $value]} {
+        error "Liberty $name \"$value\" is not a number"
+    }
+    return $value
+}
+
+# Input share and full ramp per unit slew
+proc constraints::thresholds {library} {
+    set derate [Number $library slew_derate_from_library]
+    set result {}
+    foreach edge {rise fall} {
+        set input [expr {[Number $library input_threshold_pct_$edge] / 100.0}]
+        set lower [Number $library slew_lower_threshold_pct_$edge]
+        set upper [Number $library slew_upper_threshold_pct_$edge]
+        if {$upper <= $lower || $input <= 0 || $input >= 1} {
+            error "Liberty thresholds for $edge are out of order"
+        }
+        dict set result $edge [dict create input $input ramp [expr {$derate * 100.0 / ($upper - $lower)}]]
+    }
+    return $result
+}
+
+proc constraints::Cell {library name} {
+    set found [char::liberty::children $library cell $name]
+    if {[llength $found] != 1} {
+        error "Liberty has [llength $found] cells named $name"
+    }
+    return [lindex $found 0]
+}
+
+proc constraints::Pin {cell name} {
+    foreach pin [char::liberty::children $cell pin] {
+        if {$name in [lindex $pin 1]} {
+            return $pin
+        }
+    }
+    error "Liberty cell [lindex $cell 1] has no pin $name"
+}
+
+# Value and slews at the first entry, index 0, of each axis
+proc constraints::Point {library table scale} {
+    set name [lindex $table 1 0]
+    set templates [char::liberty::children $library lu_table_template $name]
+    if {[llength $templates] != 1} {
+        error "Liberty has no single table template $name"
+    }
+    set template [lindex $templates 0]
+    set value [lindex [char::liberty::values $table] 0 0]
+    if {![string is double -strict $value]} {
+        error "Liberty [lindex $table 0] table has no first value"
+    }
+    set result [dict create value [expr {$value * $scale}]]
+    foreach axis {1 2} {
+        if {![char::liberty::has $template variable_$axis]} {
+            continue
+        }
+        set variable [char::liberty::attribute $template variable_$axis]
+        set index [expr {[char::liberty::has $table index_$axis] ? $table : $template}]
+        set first [string trim [lindex [split [join [char::liberty::attribute $index index_$axis] ,] ,] 0]]
+        if {![string is double -strict $first]} {
+            error "Liberty [lindex $table 0] index_$axis \"$first\" is not a number"
+        }
+        switch -- $variable {
+            related_pin_transition {dict set result related [expr {$first * $scale}]}
+            constrained_pin_transition {dict set result constrained [expr {$first * $scale}]}
+            default {error "Liberty template $name has variable $variable"}
+        }
+    }
+    return $result
+}
+
+proc constraints::Timing {pin related type} {
+    set found {}
+    foreach timing [char::liberty::children $pin timing] {
+        if {[char::liberty::has $timing timing_type] && [char::liberty::attribute $timing timing_type] eq $type
+                && ($related eq "" || ([char::liberty::has $timing related_pin] && [char::liberty::attribute $timing related_pin] eq $related))} {
+            lappend found $timing
+        }
+    }
+    return $found
+}
+
+# Constraints of one cell
+proc constraints::liberty {path name description} {
+    if {![file readable $path]} {
+        error "cannot read Liberty $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {Constraints [char::liberty::parse $text] $name $description} result]} {
+        error "$path: $result"
+    }
+    return $result
+}
+
+proc constraints::Constraints {library name description} {
+    set scale [TimeUnit $library]
+    set cell [Cell $library $name]
+    set write [dict get $description write]
+
+    # Setup and hold
+    set constraints {}
+    set missing {}
+    foreach pin [concat {*}[dict get $description pairs]] {
+        foreach kind {setup hold} {
+            set timings [Timing [Pin $cell $pin] $write ${kind}_falling]
+            if {[llength $timings] > 1} {
+                error "$name $pin has [llength $timings] ${kind}_falling groups on $write"
+            }
+            foreach edge {rise fall} {
+                set tables [char::liberty::children [lindex $timings 0] ${edge}_constraint]
+                if {[llength $timings] == 0 || [llength $tables] != 1} {
+                    lappend missing "$kind $pin $edge"
+                    continue
+                }
+                set point [Point $library [lindex $tables 0] $scale]
+                foreach axis {related constrained} {
+                    if {![dict exists $point $axis]} {
+                        error "$name $pin $kind $edge table has no $axis pin transition"
+                    }
+                }
+                lappend constraints [dict merge $point [dict create kind $kind pin $pin edge $edge]]
+            }
+        }
+    }
+
+    # The pulse as a table or an attribute; the attribute takes the WL slew of the first setup
+    set wl [Pin $cell $write]
+    set pulses {}
+    foreach timing [Timing $wl "" min_pulse_width] {
+        foreach table [char::liberty::children $timing rise_constraint] {
+            set point [Point $library $table $scale]
+            if {![dict exists $point related]} {
+                if {![dict exists $point constrained]} {
+                    error "$name $write min_pulse_width table has no transition index"
+                }
+                dict set point related [dict get $point constrained]
+            }
+            lappend pulses $point
+        }
+    }
+    if {[char::liberty::has $wl min_pulse_width_high]} {
+        set value [expr {[Number $wl min_pulse_width_high] * $scale}]
+        set related [expr {[llength $constraints] ? [dict get [lindex $constraints 0] related] : 0}]
+        lappend pulses [dict create value $value related $related]
+    }
+    if {[llength $pulses] == 0} {
+        lappend missing "pulse $write"
+    } elseif {[llength [lsort -unique -real [lmap pulse $pulses {dict get $pulse value}]]] > 1} {
+        error "$name gives [llength $pulses] different min pulse widths on $write"
+    } else {
+        lappend constraints [dict merge [lindex $pulses 0] [dict create kind pulse pin $write edge rise]]
+    }
+    if {[llength $missing]} {
+        error "$name lacks [join $missing {, }]"
+    }
+
+    # Loads on the nodes
+    set loads {}
+    set capacitance [CapacitanceUnit $library]
+    foreach node [dict keys [dict get $description nodes]] {
+        dict set loads $node [expr {[Number [Pin $cell $node] max_capacitance] * $capacitance}]
+    }
+    return [dict create constraints $constraints thresholds [thresholds $library] loads $loads]
+}
+
+# Stimulus
+
+proc constraints::short {value} {
+    variable shortfall
+    variable floor
+    return [expr {$value - max($shortfall * abs($value), $floor)}]
+}
+
+# Straight ramps timed at the input threshold
+proc constraints::waveform {name level vdd thresholds edges} {
+    set points [list 0 [expr {$level * $vdd}]]
+    set previous 0
+    foreach edge $edges {
+        lassign $edge time direction slew
+        if {$level == ($direction eq "rise")} {
+            error "$name cannot $direction from level $level"
+        }
+        set full [expr {$slew * [dict get $thresholds $direction ramp]}]
+        set share [dict get $thresholds $direction input]
+        set start [expr {$time - $full * ($direction eq "rise" ? $share : 1 - $share)}]
+        if {$start <= $previous} {
+            error "edges of $name overlap: one starts at [Picoseconds $start] ps, before [Picoseconds $previous] ps"
+        }
+        set level [expr {$direction eq "rise"}]
+        set previous [expr {$start + $full}]
+        lappend points $start [expr {(1 - $level) * $vdd}] $previous [expr {$level * $vdd}]
+    }
+    return [dict create points $points end $previous]
+}
+
+proc constraints::Edge {level} {
+    return [expr {$level ? "rise" : "fall"}]
+}
+
+# Edges of every line in one run
+proc constraints::run {description constraint value data width thresholds} {
+    variable gap
+    set kind [dict get $constraint kind]
+    set wl [dict get $description write]
+    set wlslew [dict get $constraint related]
+    set lineslew [expr {[dict exists $constraint constrained] ? [dict get $constraint constrained] : $wlslew}]
+    set longest 0
+    foreach slew [list $wlslew $lineslew] {
+        foreach edge {rise fall} {
+            set longest [expr {max($longest, $slew * [dict get $thresholds $edge ramp])}]
+        }
+    }
+    set space [expr {$gap + $longest}]
+
+    # Pair under test
+    set moving {}
+    set lead 0
+    if {$kind eq "pulse"} {
+        set width $value
+    } else {
+        foreach pair [dict get $description pairs] {
+            if {[dict get $constraint pin] in $pair} {
+                set moving $pair
+            }
+        }
+        set lead [expr {$kind eq "setup" ? $value : -$value}]
+    }
+
+    # WL high from the start writes the old value
+    set first $space
+    set lines [expr {$first + $space}]
+    set fall [expr {$lines + $space + max($width, $lead)}]
+    set change [expr {$fall - $lead}]
+    set edges [dict create $wl [list [list $first fall $wlslew] [list [expr {$fall - $width}] rise $wlslew] [list $fall fall $wlslew]]]
+
+    set old [expr {!$data}]
+    set initial [dict create $wl 1]
+    foreach pair [dict get $description pairs] {
+        foreach line $pair true {1 0} {
+            set before [expr {$true ? $old : $data}]
+            set after [expr {$true ? $data : $old}]
+            dict set initial $line $before
+            set list {}
+            if {$kind ne "setup" || $pair ne $moving} {
+                lappend list [list $lines [Edge $after] $lineslew]
+            }
+            if {$pair eq $moving} {
+                set target [expr {$kind eq "setup" ? $after : $before}]
+                lappend list [list $change [Edge $target] $lineslew]
+            }
+            dict set edges $line $list
+        }
+    }
+    return [dict create initial $initial edges $edges data $data]
+}
+
+# Stored values a constraint writes: setup writes the level its edge brings, hold the
+# level its edge leaves, and the pulse both
+proc constraints::written {description constraint} {
+    set kind [dict get $constraint kind]
+    if {$kind eq "pulse"} {
+        return {1 0}
+    }
+    set level [expr {[dict get $constraint edge] eq "rise"}]
+    set true [expr {[dict get $constraint pin] in [lmap pair [dict get $description pairs] {lindex $pair 0}]}]
+    set after [expr {$true ? $level : !$level}]
+    return [expr {$kind eq "setup" ? $after : !$after}]
+}
+
+# The runs of each constraint: stated and short, at both data values for the pulse. Setup
+# and hold take a WL pulse of the stated width, the narrowest allowed and the worst for hold.
+proc constraints::runs {description constraints thresholds} {
+    foreach constraint $constraints {
+        if {[dict get $constraint kind] eq "pulse"} {
+            set width [dict get $constraint value]
+        }
+    }
+    set result {}
+    set index 0
+    foreach constraint $constraints {
+        set values [written $description $constraint]
+        foreach data $values {
+            foreach at {stated short} {
+                set value [dict get $constraint value]
+                if {$at eq "short"} {
+                    set value [short $value]
+                }
+                set run [run $description $constraint $value $data $width $thresholds]
+                lappend result [dict merge $run [dict create constraint $constraint index $index at $at value $value]]
+            }
+        }
+        incr index
+    }
+    return $result
+}
+
+# Deck
+
+proc constraints::Picoseconds {seconds} {
+    return [format %.1f [expr {$seconds * 1e12}]]
+}
+
+proc constraints::Net {port} {
+    return [string tolower $port]
+}
+
+proc constraints::deck {name description loads runs vdd thresholds header netlist} {
+    variable settle
+    variable step
+    set ports [char::deck::ports $netlist $name]
+    set supplies [dict get $description supplies]
+    set lines [list "* constraints of $name" ".include $header" ".include $netlist" ""]
+    set sources [dict keys [dict get [lindex $runs 0] edges]]
+    set nets {}
+    foreach port $ports {
+        if {[dict exists $supplies $port]} {
+            lappend nets [expr {[dict get $supplies $port] ? "vpwr" : "0"}]
+        } elseif {$port in $sources || [dict exists $loads $port]} {
+            lappend nets [Net $port]
+        } else {
+            error "$netlist: port $port of $name is neither a supply, a line nor a node"
+        }
+    }
+    lappend lines "x_cell [join $nets] $name" "v_vpwr vpwr 0 [char::deck::Number $vdd]"
+    foreach line $sources {
+        lappend lines "v_[Net $line] [Net $line] 0 pwl(0 0 1 0)"
+    }
+    dict for {node load} $loads {
+        if {[lsearch -exact $ports $node] < 0} {
+            error "$netlist: $name has no port $node"
+        }
+        lappend lines "c_[Net $node] [Net $node] 0 [char::deck::Number $load]"
+    }
+    # The characteriser's integration, so both judge the same edge
+    lappend lines "" ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15" ".control" "set num_threads=1"
+
+    set number 0
+    foreach run $runs {
+        set end 0
+        foreach line $sources {
+            set wave [waveform $line [dict get $run initial $line] $vdd $thresholds [dict get $run edges $line]]
+            set end [expr {max($end, [dict get $wave end])}]
+            set points [lmap point [dict get $wave points] {char::deck::Number $point}]
+            lappend lines "alter @v_[Net $line]\[pwl\] = \[ [join $points] \]"
+        }
+        lappend lines "tran [char::deck::Number $step] [char::deck::Number [expr {$end + $settle}]]" "let last = length(time) - 1"
+        set values {}
+        foreach node [dict keys $loads] {
+            lappend lines "let node_[Net $node] = v([Net $node])\[last\]"
+            lappend values "\$&node_[Net $node]"
+        }
+        lappend lines "echo result $number [join $values]"
+        incr number
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Final node voltages by run
+proc constraints::results {path count width} {
+    char::results::log $path
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result [dict create]
+    foreach line $lines {
+        if {![regexp {^result\M} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set number [lindex $words 1]
+        if {[llength $words] != $width + 2 || ![string is digit -strict $number] || $number >= $count} {
+            error "$path: cannot read \"$line\""
+        }
+        if {[dict exists $result $number]} {
+            error "$path: run $number reported twice"
+        }
+        dict set result $number [lmap word [lrange $words 2 end] {char::results::Value $word "$path run $number"}]
+    }
+    for {set number 0} {$number < $count} {incr number} {
+        if {![dict exists $result $number]} {
+            error "$path: no result for run $number"
+        }
+    }
+    return $result
+}
+
+# Judgement
+
+proc constraints::stored {description data voltages vdd} {
+    variable rail
+    foreach {node level} [dict get $description nodes] voltage $voltages {
+        set expected [expr {$data ? $level : !$level}]
+        if {abs($voltage - $expected * $vdd) > $rail * $vdd} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# A constraint holds when every run at its value stores and some run short of it does not
+proc constraints::verdict {stated short} {
+    set reasons {}
+    if {0 in $stated} {
+        lappend reasons "not stored at the stated value"
+    }
+    if {0 ni $short} {
+        lappend reasons "still stored when short"
+    }
+    return $reasons
+}
+
+proc constraints::Label {constraint} {
+    return "[dict get $constraint kind] [dict get $constraint pin] [dict get $constraint edge]"
+}
+
+# Rows and failure count
+proc constraints::judge {description runs results vdd} {
+    set rows {}
+    set outcomes [dict create]
+    set number 0
+    foreach run $runs {
+        set constraint [dict get $run constraint]
+        set key [list [dict get $run index] [Label $constraint]]
+        set data [dict get $run data]
+        set ok [stored $description $data [dict get $results $number] $vdd]
+        dict lappend outcomes $key [list [dict get $run at] $data [dict get $run value] $ok]
+        incr number
+    }
+    set failures 0
+    dict for {key list} $outcomes {
+        set stated {}
+        set short {}
+        foreach outcome $list {
+            lassign $outcome at data value ok
+            lappend $at $ok
+            dict set cases $data $at [list $value $ok]
+        }
+        set reasons [verdict $stated $short]
+        if {[llength $reasons]} {
+            incr failures
+        }
+        dict for {data pair} $cases {
+            lassign [dict get $pair stated] value okstated
+            lassign [dict get $pair short] shortvalue okshort
+            lappend rows [list [lindex $key 1] $data [Picoseconds $value] [Word $okstated] \
+                [Picoseconds $shortvalue] [Word $okshort] [expr {[llength $reasons] ? [join $reasons {; }] : "ok"}]]
+        }
+        unset cases
+    }
+    return [dict create rows $rows failures $failures]
+}
+
+proc constraints::Word {ok} {
+    return [expr {$ok ? "stored" : "not stored"}]
+}
+
+proc constraints::table {rows} {
+    set head {constraint writes {stated ps} {at stated} {short ps} {at short} result}
+    set widths {}
+    foreach column $head {
+        lappend widths [string length $column]
+    }
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set text {}
+    foreach row [concat [list $head] $rows] {
+        set line {}
+        foreach cell $row width $widths {
+            lappend line [format %-${width}s $cell]
+        }
+        lappend text [string trimright [join $line "  "]]
+    }
+    return [join $text \n]
+}
+
+# Command
+
+proc constraints::Environment {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $env($name)
+}
+
+proc constraints::main {arguments} {
+    variable cells
+    global root
+    set options [dict create]
+    foreach {option value} $arguments {
+        if {$option ne "--liberty" || $value eq ""} {
+            error "usage: tclsh benches/constraints.tcl ?--liberty FILE?"
+        }
+        dict set options liberty $value
+    }
+
+    set corner [dict create process [Environment SIGNOFF_PROCESS] temp [Environment SIGNOFF_TEMP] vdd [Environment SIGNOFF_VDD]]
+    set vdd [dict get $corner vdd]
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "SIGNOFF_VDD \"$vdd\" is not a voltage"
+    }
+    set header [file normalize [Environment SIGNOFF_HEADER]]
+    set netlist [file normalize [Environment SIGNOFF_NETLIST]]
+    set folder [file normalize [Environment SIGNOFF_DIR]]
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+    }
+    set liberty [file join $root lib rugged_match__[char::corners::condition $corner].lib]
+    if {[dict exists $options liberty]} {
+        set liberty [file normalize [dict get $options liberty]]
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+
+    file mkdir $folder
+    set init [file join $folder .spiceinit]
+    if {![file exists $init]} {
+        set channel [open $init w]
+        puts -nonewline $channel [char::deck::spiceinit]
+        close $channel
+    }
+
+    set figures {}
+    dict for {name description} $cells {
+        set data [liberty $liberty $name $description]
+        set thresholds [dict get $data thresholds]
+        set runs [runs $description [dict get $data constraints] $thresholds]
+        set deck [file join $folder constraints_$name.sp]
+        set log [file join $folder constraints_$name.log]
+        set channel [open $deck w]
+        puts -nonewline $channel [deck $name $description [dict get $data loads] $runs $vdd $thresholds $header $netlist]
+        close $channel
+        set here [pwd]
+        cd $folder
+        set status [catch {exec -ignorestderr -- {*}[auto_execok ngspice] -b $deck >& $log} message]
+        cd $here
+        if {$status} {
+            error "ngspice failed on $deck: $message"
+        }
+        set results [results $log [llength $runs] [dict size [dict get $data loads]]]
+        set judged [judge $description $runs $results $vdd]
+        puts "$name at [Environment SIGNOFF_CORNER], [file tail $liberty], table index 0 on both axes"
+        puts [table [dict get $judged rows]]
+        puts ""
+        lappend figures "[dict get $description figure] = [dict get $judged failures]"
+    }
+    puts [join $figures \n]
+}
+
+if {[file normalize [info script]] eq [file normalize $argv0]} {
+    if {[catch {constraints::main $argv} message]} {
+        puts stderr "constraints: $message"
+        exit 1
+    }
+}

@@ -34,7 +34,7 @@ committed views with the rebuilt ones.
 | Cell | Function | Status |
 |---|---|---|
 | rm_trinv_1 | Z = !A, three-state when EN = 0; EN and ENB complementary | laid out, characterised at tt and ss |
-| rm_dice | 12-device STG DICE latch, write on WL | planned, see signoff/pending |
+| rm_dice | 12-device STG DICE latch: A and C follow BL1 while WL = 1, B and D its complement | laid out, characterised at tt and ss |
 | rm_group1, rm_group2 | joint groups: DICE half, write devices, XNOR half, taps | planned |
 | rm_nand4_1, rm_nor2_1 | match combine | planned |
 | rm_word8 | 8-bit interleaved compare word | planned |
@@ -47,6 +47,21 @@ ss, against 1.5 pA and 3.1 pA for pfet_01v8_hvt. The widths were brought
 down from the trial's 0.65 and 1.0 um because junction leakage dominates at
 ss 125 C: the leakage bench (spec row trinv_leakage) compares two rm_trinv_1
 with the sky130_fd_sc_hd__xnor2_1 they replace.
+
+rm_dice is fourteen sites wide (6.44 um): group 1 (PA NA PB ND WA WD) on the
+left and group 2 (PC NC PD NB WC WB) mirrored on the right, with every
+device at its least width (0.42 um, L = 0.15 um) and pfet_01v8_hvt pull-ups.
+The two groups share B and D, and those links cross, so D runs on met1 and
+B on met2 as the word will join the halves of a bit. rm_dice is the only
+row cell with met2, which its LEF obstructs. The four bit lines of a bit
+always move together. Its Liberty is a latch on WL with data BL1, and every
+bit line has its own setup and hold against the falling WL, characterised
+with that line's pair late while the other pair is steady, at the worst of
+three loadings up to max_capacitance (8 fF) on A to D. The stated shortest
+WL pulse is the searched one widened by 5%, and setup and hold are
+characterised at that pulse and stated 2 ps or 2% past the last passing
+search point. The constraints bench checks each of them at one point at tt
+and ss: the cell must store at the stated value and fail 30% short of it.
 
 ## Folders
 
