@@ -89,7 +89,9 @@ fresh clone, once on all cores and once under `taskset -c 0,1`.
 
 | Run | Cores | Wall time |
 |---|---|---|
-| fresh clone of 620a9fe, `bash .ci/run`, empty HOME | 8 | 12.9 s |
+| fresh clone of ffe518b, `bash .ci/run`, empty HOME | 8 | 1 min 20 s |
+| the same under `taskset -c 0,1` | 2 | 3 min 3 s |
+| fresh clone of 620a9fe (rm_trinv_1 only) | 8 | 12.9 s |
 | the same under `taskset -c 0,1` | 2 | 19.5 s |
 
 The budget for characterisation and the sign-off run together is 11 minutes
