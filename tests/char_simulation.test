@@ -76,4 +76,38 @@ test char-simulation-4 {the two edges differ by more than the tolerance, so a sw
     expr {abs([dict get $hand rise] - [dict get $hand fall]) > 0.04 * [dict get $hand fall]}
 } -result 1
 
+# The disable arc, which signoff does not simulate, against its own hand deck
+set run [char::plan::run $cell EN_Z_three_state_disable]
+set folder [file join $scratch disable_engine]
+char::deck::write $cell $corner $netlist $run $folder
+exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"
+char::results::log [file join $folder run.log]
+set table [char::results::table $cell $corner $run [file join $folder results.part]]
+set disable [char::liberty::ArcTables $cell $corner $run $table]
+
+set folder [file join $scratch disable_hand]
+file mkdir $folder
+set channel [open [file join $cases disable.sp]]
+set text [read $channel]
+close $channel
+set channel [open [file join $folder deck.sp] w]
+puts -nonewline $channel [string map [list @COMBINED@ $combined @CELL@ $netlist] $text]
+close $channel
+set channel [open [file join $folder .spiceinit] w]
+puts -nonewline $channel [char::deck::spiceinit]
+close $channel
+exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"
+char::results::log [file join $folder run.log]
+set channel [open [file join $folder run.log]]
+set log [read $channel]
+close $channel
+if {![regexp -line {^disable\s+=\s+(\S+)} $log -> value]} {
+    error "the hand deck printed no disable"
+}
+set hand_disable [expr {$value * 1e9}]
+
+test char-simulation-5 {EN to Z disable from 1 agrees with the hand deck within 3%} -body {
+    within [lindex [dict get $disable cell_fall] 0 0] $hand_disable 0.03
+} -result ok
+
 cleanupTests
