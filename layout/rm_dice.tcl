@@ -36,24 +36,27 @@ proc via {point} {
     paint::rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+lassign [tracks::band bitline] bitline_bottom bitline_top
+lassign [tracks::band node] node_bottom node_top
+
 # bit lines: mcon high on the contact's li, clear of the rail
 foreach {half name} [list $one bl $one nbl $two bl $two nbl] {
     lassign [dict get $half $name] x y
     set point [list $x [expr {$y + 0.05}]]
     landing $point
-    paint::rect metal1 [expr {$x - 0.145}] 0.38 [expr {$x + 0.145}] 0.67
+    paint::rect metal1 [expr {$x - 0.145}] $bitline_bottom [expr {$x + 0.145}] $bitline_top
 }
 
 # own nodes A and C, between the D link and the VPWR rail
 foreach half [list $one $two] {
     lassign [dict get $half own] x y
-    set point [list $x 2.19]
+    set point [list $x [expr {($node_bottom + $node_top) / 2}]]
     landing $point
-    paint::rect metal1 [expr {$x - 0.145}] 2.045 [expr {$x + 0.145}] 2.335
+    paint::rect metal1 [expr {$x - 0.145}] $node_bottom [expr {$x + 0.145}] $node_top
 }
 
 # WL on group 1's M track
-set wl [list 1.1 [lindex [dict get $one wl] 1]]
+set wl [list [tracks::pin_x $cell WL] [lindex [dict get $one wl] 1]]
 landing $wl
 pad $wl 0.145
 
@@ -87,13 +90,13 @@ paint::rect metal1 [expr {$turn - 0.115}] [expr {$y2 - 0.115}] [expr {$x2 + 0.16
 # pins
 foreach {name half key} [list BL1 $one bl nBL1 $one nbl BL2 $two bl nBL2 $two nbl] {
     lassign [dict get $half $key] x y
-    paint::pin $name metal1 [expr {$x - 0.145}] 0.38 [expr {$x + 0.145}] 0.67 input
+    paint::pin $name metal1 [expr {$x - 0.145}] $bitline_bottom [expr {$x + 0.145}] $bitline_top input
 }
 lassign $wl x y
 paint::pin WL metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}] input
 foreach {name half} [list A $one C $two] {
     lassign [dict get $half own] x y
-    paint::pin $name metal1 [expr {$x - 0.145}] 2.045 [expr {$x + 0.145}] 2.335 output
+    paint::pin $name metal1 [expr {$x - 0.145}] $node_bottom [expr {$x + 0.145}] $node_top output
 }
 paint::pin B metal1 {*}[lmap value {-0.16 -0.16 0.16 0.16} axis {0 1 0 1} {expr {[lindex $b_one $axis] + $value}}] output
 paint::pin D metal1 {*}[lmap value {-0.16 -0.16 0.16 0.16} axis {0 1 0 1} {expr {[lindex $d_two $axis] + $value}}] output

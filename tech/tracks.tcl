@@ -63,7 +63,12 @@ namespace eval tracks {
     variable met1_pin_bottom 0.60
     variable met1_pin_top 2.12
     variable pins [dict create \
-        rm_trinv_1 {A 0.23 EN 1.0 ENB 1.48 Z 1.875}]
+        rm_trinv_1 {A 0.23 EN 1.0 ENB 1.48 Z 1.875} \
+        rm_dice {WL 1.1}]
+
+    # met1 pin pads of the storage leaves: bit lines over the n row, storage
+    # nodes under the VPWR rail; x comes from the contacts below them
+    variable pad_bands [dict create bitline {0.38 0.67} node {2.045 2.335}]
 
     # met2 to met4 for the word; the leaves leave these free
     variable met2_tracks {0.17 0.51 0.85 1.19 1.53 1.87 2.21 2.55}
@@ -81,6 +86,11 @@ proc tracks::track_x {index} {
 proc tracks::size {cell type} {
     variable sizes
     return [dict get $sizes $cell $type]
+}
+
+proc tracks::band {name} {
+    variable pad_bands
+    return [dict get $pad_bands $name]
 }
 
 proc tracks::pin_x {cell pin} {
