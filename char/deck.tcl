@@ -225,6 +225,15 @@ proc char::deck::Indent {lines indent} {
     return $result
 }
 
+# Body lines run for every grid point: i over rows, and j over columns where given
+proc char::deck::Loop {rows columns body} {
+    if {$columns eq ""} {
+        return [list "let i = 0" "while i < $rows" {*}[Indent $body "  "] "  let i = i + 1" "end"]
+    }
+    return [list "let i = 0" "while i < $rows" "  let j = 0" "  while j < $columns" \
+        {*}[Indent $body "    "] "    let j = j + 1" "  end" "  let i = i + 1" "end"]
+}
+
 # Control block of a timing arc
 proc char::deck::ArcControl {cell corner run} {
     variable start
@@ -255,50 +264,44 @@ proc char::deck::ArcControl {cell corner run} {
         lappend lines "alter v_pull_rail dc = [Level $corner $rail]"
         lappend lines "alter @v_pull_control\[pulse\] = $control"
 
-        lappend lines "let i = 0"
-        lappend lines "while i < $slews"
-        lappend lines "  let j = 0"
-        lappend lines "  while j < $loads"
-        lappend lines "    let ramp = slews\[i\] / 0.6"
-        lappend lines {*}[Indent [Movers $cell $corner $related $edge] "    "]
-        lappend lines "    alter c_load = loads\[j\]"
-        lappend lines "    let abstol = loads\[j\] * [Number $vdd] / 2e-9 / 1000"
-        lappend lines "    option abstol = \$&abstol"
+        set body {}
+        lappend body "let ramp = slews\[i\] / 0.6"
+        lappend body {*}[Movers $cell $corner $related $edge]
+        lappend body "alter c_load = loads\[j\]"
+        lappend body "let abstol = loads\[j\] * [Number $vdd] / 2e-9 / 1000"
+        lappend body "option abstol = \$&abstol"
         set check [expr {[dict get $case measure] eq "move" ? "moved" : [dict get $case final]}]
-        lappend lines {*}[Indent [Window $corner [list $output $check] {loads[j]}] "    "]
-        lappend lines "    if done = 0"
-        lappend lines "      echo \"unsettled case=$index slew=\$&i load=\$&j\" >> results.part"
-        lappend lines "    end"
+        lappend body {*}[Window $corner [list $output $check] {loads[j]}]
+        lappend body "if done = 0"
+        lappend body "  echo \"unsettled case=$index slew=\$&i load=\$&j\" >> results.part"
+        lappend body "end"
         set trigger "trig v($related) val=[Number [expr {$vdd / 2}]] $edge=1"
         if {[dict get $case measure] eq "delay"} {
             set low [Number [expr {0.2 * $vdd}]]
             set high [Number [expr {0.8 * $vdd}]]
-            lappend lines "    meas tran delay $trigger targ v($output) val=[Number [expr {$vdd / 2}]] $outedge=1"
+            lappend body "meas tran delay $trigger targ v($output) val=[Number [expr {$vdd / 2}]] $outedge=1"
             if {$outedge eq "rise"} {
-                lappend lines "    meas tran transition trig v($output) val=$low rise=1 targ v($output) val=$high rise=1"
+                lappend body "meas tran transition trig v($output) val=$low rise=1 targ v($output) val=$high rise=1"
             } else {
-                lappend lines "    meas tran transition trig v($output) val=$high fall=1 targ v($output) val=$low fall=1"
+                lappend body "meas tran transition trig v($output) val=$high fall=1 targ v($output) val=$low fall=1"
             }
             set fields "delay=\$&delay transition=\$&transition"
             if {[dict get $arc type] eq "combinational"} {
-                lappend lines {*}[Indent [Energy $cell $corner] "    "]
+                lappend body {*}[Energy $cell $corner]
                 append fields " energy=\$&energy leakage=\$&leakage window=\$&stop"
             }
         } else {
             # Disabling: the time the pull takes to move the output a tenth of vdd
             set direction [expr {[dict get $case final] ? "rise" : "fall"}]
             set sign [expr {[dict get $case final] ? "+" : "-"}]
-            lappend lines "    let origin = v($output)\[0\]"
-            lappend lines "    let target = origin $sign [Number [expr {0.1 * $vdd}]]"
-            lappend lines "    meas tran delay $trigger targ v($output) val=\$&target $direction=1"
+            lappend body "let origin = v($output)\[0\]"
+            lappend body "let target = origin $sign [Number [expr {0.1 * $vdd}]]"
+            lappend body "meas tran delay $trigger targ v($output) val=\$&target $direction=1"
             set fields "delay=\$&delay origin=\$&origin"
         }
-        lappend lines "    echo \"point case=$index slew=\$&i load=\$&j $fields\" >> results.part"
-        lappend lines "    destroy all"
-        lappend lines "    let j = j + 1"
-        lappend lines "  end"
-        lappend lines "  let i = i + 1"
-        lappend lines "end"
+        lappend body "echo \"point case=$index slew=\$&i load=\$&j $fields\" >> results.part"
+        lappend body "destroy all"
+        lappend lines {*}[Loop $slews $loads $body]
         incr index
     }
     return $lines
@@ -383,16 +386,14 @@ proc char::deck::PowerControl {cell corner run} {
         lappend lines "" "* case $index: [dict get $case levels], $mover $edge"
         lappend lines {*}[Levels $cell $corner [dict get $case levels]]
         lappend lines "option abstol = [Number [expr {$lightest * $vdd / 2e-9 / 1000}]]"
-        lappend lines "let i = 0"
-        lappend lines "while i < $slews"
-        lappend lines "  let ramp = slews\[i\] / 0.6"
-        lappend lines {*}[Indent [Movers $cell $corner $mover $edge] "  "]
-        lappend lines {*}[Indent [Window $corner {} [Number $lightest]] "  "]
-        lappend lines {*}[Indent [Energy $cell $corner] "  "]
-        lappend lines "  echo \"point case=$index slew=\$&i load=0 energy=\$&energy leakage=\$&leakage window=\$&stop\" >> results.part"
-        lappend lines "  destroy all"
-        lappend lines "  let i = i + 1"
-        lappend lines "end"
+        set body {}
+        lappend body "let ramp = slews\[i\] / 0.6"
+        lappend body {*}[Movers $cell $corner $mover $edge]
+        lappend body {*}[Window $corner {} [Number $lightest]]
+        lappend body {*}[Energy $cell $corner]
+        lappend body "echo \"point case=$index slew=\$&i load=0 energy=\$&energy leakage=\$&leakage window=\$&stop\" >> results.part"
+        lappend body "destroy all"
+        lappend lines {*}[Loop $slews "" $body]
         incr index
     }
     return $lines

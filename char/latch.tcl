@@ -218,36 +218,30 @@ proc char::latch::ArcControl {cell corner run} {
         set outedge [dict get $case output_edge]
         set levels [dict get $case levels]
         lappend lines "" "* case $index: $levels, $related $edge, $output $outedge"
-        lappend lines "let i = 0"
-        lappend lines "while i < $slews"
-        lappend lines "  let j = 0"
-        lappend lines "  while j < $loads"
-        lappend lines "    let ramp = slews\[i\] / 0.6"
-        lappend lines "    let finish = [Number $event] + ramp"
-        lappend lines {*}[char::deck::Indent [Sources $cell $corner $levels [char::describe::group $cell $related] $edge] "    "]
-        lappend lines "    alter c_$output = loads\[j\]"
-        lappend lines "    let abstol = loads\[j\] * [Number $vdd] / 2e-9 / 1000"
-        lappend lines "    option abstol = \$&abstol"
-        lappend lines {*}[char::deck::Indent [char::deck::Window $corner [list $output [dict get $case final]] {loads[j]} [Number $event]] "    "]
-        lappend lines "    if done = 0"
-        lappend lines "      echo \"unsettled case=$index slew=\$&i load=\$&j\" >> results.part"
-        lappend lines "    end"
+        set point {}
+        lappend point "let ramp = slews\[i\] / 0.6"
+        lappend point "let finish = [Number $event] + ramp"
+        lappend point {*}[Sources $cell $corner $levels [char::describe::group $cell $related] $edge]
+        lappend point "alter c_$output = loads\[j\]"
+        lappend point "let abstol = loads\[j\] * [Number $vdd] / 2e-9 / 1000"
+        lappend point "option abstol = \$&abstol"
+        lappend point {*}[char::deck::Window $corner [list $output [dict get $case final]] {loads[j]} [Number $event]]
+        lappend point "if done = 0"
+        lappend point "  echo \"unsettled case=$index slew=\$&i load=\$&j\" >> results.part"
+        lappend point "end"
         set after "td=[Number $event]"
-        lappend lines "    meas tran delay trig v($related) val=$half $after $edge=1 targ v($output) val=$half $after $outedge=1"
+        lappend point "meas tran delay trig v($related) val=$half $after $edge=1 targ v($output) val=$half $after $outedge=1"
         set low [Number [expr {0.2 * $vdd}]]
         set high [Number [expr {0.8 * $vdd}]]
         if {$outedge eq "rise"} {
-            lappend lines "    meas tran transition trig v($output) val=$low $after rise=1 targ v($output) val=$high $after rise=1"
+            lappend point "meas tran transition trig v($output) val=$low $after rise=1 targ v($output) val=$high $after rise=1"
         } else {
-            lappend lines "    meas tran transition trig v($output) val=$high $after fall=1 targ v($output) val=$low $after fall=1"
+            lappend point "meas tran transition trig v($output) val=$high $after fall=1 targ v($output) val=$low $after fall=1"
         }
-        lappend lines {*}[char::deck::Indent [Energy $cell $corner] "    "]
-        lappend lines "    echo \"point case=$index slew=\$&i load=\$&j delay=\$&delay transition=\$&transition energy=\$&energy leakage=\$&leakage window=\$&window\" >> results.part"
-        lappend lines "    destroy all"
-        lappend lines "    let j = j + 1"
-        lappend lines "  end"
-        lappend lines "  let i = i + 1"
-        lappend lines "end"
+        lappend point {*}[Energy $cell $corner]
+        lappend point "echo \"point case=$index slew=\$&i load=\$&j delay=\$&delay transition=\$&transition energy=\$&energy leakage=\$&leakage window=\$&window\" >> results.part"
+        lappend point "destroy all"
+        lappend lines {*}[char::deck::Loop $slews $loads $point]
         incr index
     }
     return $lines
@@ -302,17 +296,15 @@ proc char::latch::PowerControl {cell corner run} {
         set levels [dict get $case levels]
         lappend lines "" "* case $index: $levels, $mover $edge"
         lappend lines "option abstol = [Number [expr {$lightest * $vdd / 2e-9 / 1000}]]"
-        lappend lines "let i = 0"
-        lappend lines "while i < $slews"
-        lappend lines "  let ramp = slews\[i\] / 0.6"
-        lappend lines "  let finish = [Number $event] + ramp"
-        lappend lines {*}[char::deck::Indent [Sources $cell $corner $levels [char::describe::group $cell $mover] $edge] "  "]
-        lappend lines {*}[char::deck::Indent [char::deck::Window $corner {} [Number $lightest] [Number $event]] "  "]
-        lappend lines {*}[char::deck::Indent [Energy $cell $corner] "  "]
-        lappend lines "  echo \"point case=$index slew=\$&i load=0 energy=\$&energy leakage=\$&leakage window=\$&window\" >> results.part"
-        lappend lines "  destroy all"
-        lappend lines "  let i = i + 1"
-        lappend lines "end"
+        set point {}
+        lappend point "let ramp = slews\[i\] / 0.6"
+        lappend point "let finish = [Number $event] + ramp"
+        lappend point {*}[Sources $cell $corner $levels [char::describe::group $cell $mover] $edge]
+        lappend point {*}[char::deck::Window $corner {} [Number $lightest] [Number $event]]
+        lappend point {*}[Energy $cell $corner]
+        lappend point "echo \"point case=$index slew=\$&i load=0 energy=\$&energy leakage=\$&leakage window=\$&window\" >> results.part"
+        lappend point "destroy all"
+        lappend lines {*}[char::deck::Loop $slews "" $point]
         incr index
     }
     return $lines
@@ -493,10 +485,9 @@ proc char::latch::PulseControl {cell corner run} {
         set start [dict get $case start]
         lappend lines "" "* case $index: write $data over $start, loads [dict get $case loading]"
         lappend lines {*}[Loads [dict get $case loading]]
-        lappend lines "let i = 0"
-        lappend lines "while i < $slews"
-        lappend lines "  let ramp = related\[i\] / 0.6"
-        lappend lines "  let open = [Number [expr {$settle + $quick + $gap}]]"
+        set point {}
+        lappend point "let ramp = related\[i\] / 0.6"
+        lappend point "let open = [Number [expr {$settle + $quick + $gap}]]"
         set body {}
         lappend body "let width = value"
         lappend body {*}[Pulse $corner]
@@ -509,9 +500,8 @@ proc char::latch::PulseControl {cell corner run} {
         lappend body "let step = stop / 200"
         lappend body "tran \$&step \$&stop 0 \$&step"
         lappend body {*}[Stored $cell $corner [dict create [dict get $cell latch enable] 0 [lindex [char::describe::stored $cell] 0] $data]]
-        lappend lines {*}[char::deck::Indent [search $count [Number $longest] 0 $body "case=$index related=\$&i constrained=0"] "  "]
-        lappend lines "  let i = i + 1"
-        lappend lines "end"
+        lappend point {*}[search $count [Number $longest] 0 $body "case=$index related=\$&i constrained=0"]
+        lappend lines {*}[char::deck::Loop $slews "" $point]
         incr index
     }
     return $lines
@@ -534,15 +524,12 @@ proc char::latch::ConstraintControl {cell corner run} {
         set start [dict get $case start]
         lappend lines "" "* case $index: $check of $pair writing $data over $start, loads [dict get $case loading]"
         lappend lines {*}[Loads [dict get $case loading]]
-        lappend lines "let i = 0"
-        lappend lines "while i < $slews"
-        lappend lines "  let j = 0"
-        lappend lines "  while j < $slews"
-        lappend lines "    let ramp = related\[i\] / 0.6"
-        lappend lines "    let shift = constrained\[j\] / 0.6"
-        lappend lines "    let width = pulses\[i\]"
-        lappend lines "    let open = [Number [expr {$settle + $quick + $gap}]] + shift + [Number $gap]"
-        lappend lines "    let fall = open + width + ramp / 2"
+        set point {}
+        lappend point "let ramp = related\[i\] / 0.6"
+        lappend point "let shift = constrained\[j\] / 0.6"
+        lappend point "let width = pulses\[i\]"
+        lappend point "let open = [Number [expr {$settle + $quick + $gap}]] + shift + [Number $gap]"
+        lappend point "let fall = open + width + ramp / 2"
         set body {}
         if {$check eq "setup"} {
             set top "width + ramp / 2 + shift / 2 + [Number $gap]"
@@ -573,11 +560,8 @@ proc char::latch::ConstraintControl {cell corner run} {
         lappend body "let step = stop / 200"
         lappend body "tran \$&step \$&stop 0 \$&step"
         lappend body {*}[Stored $cell $corner [dict create [dict get $cell latch enable] 0 [lindex [char::describe::stored $cell] 0] $data]]
-        lappend lines {*}[char::deck::Indent [search $count $top $bottom $body "case=$index related=\$&i constrained=\$&j"] "    "]
-        lappend lines "    let j = j + 1"
-        lappend lines "  end"
-        lappend lines "  let i = i + 1"
-        lappend lines "end"
+        lappend point {*}[search $count $top $bottom $body "case=$index related=\$&i constrained=\$&j"]
+        lappend lines {*}[char::deck::Loop $slews $slews $point]
         incr index
     }
     return $lines
