@@ -28,10 +28,6 @@ namespace eval char::latch {
     variable rail 0.1
 }
 
-proc char::latch::Number {value} {
-    return [char::deck::Number $value]
-}
-
 # Output loadings in pF: all heavy, then each side heavy alone
 proc char::latch::loadings {cell} {
     set loads [dict get $cell grid loads]
@@ -102,7 +98,7 @@ proc char::latch::Bench {cell corner netlist run} {
     foreach pin [char::describe::inputs $cell] {
         lappend lines "v_$pin $pin 0 pwl(0 0 1 0)"
     }
-    set lightest [Number [expr {[lindex [dict get $cell grid loads] 0] * 1e-12}]]
+    set lightest [char::deck::Number [expr {[lindex [dict get $cell grid loads] 0] * 1e-12}]]
     foreach pin [char::describe::outputs $cell] {
         lappend lines "c_$pin $pin 0 $lightest"
     }
@@ -116,7 +112,7 @@ proc char::latch::Source {corner pin level moves} {
     foreach move $moves {
         lassign $move start end next
         foreach time [list $start $end] value [list $level $next] {
-            lappend points [expr {[string is double -strict $time] ? [Number $time] : "\$&$time"}] [char::deck::Level $corner $value]
+            lappend points [expr {[string is double -strict $time] ? [char::deck::Number $time] : "\$&$time"}] [char::deck::Level $corner $value]
         }
         set level $next
     }
@@ -173,7 +169,7 @@ proc char::latch::Stored {cell corner levels} {
     set terms {}
     foreach pin [char::describe::outputs $cell] {
         set level [lindex [char::describe::output $cell $pin $levels] 0]
-        lappend terms "(abs(v($pin)\[last\] - [char::deck::Level $corner $level]) lt [Number [expr {$rail * $vdd}]])"
+        lappend terms "(abs(v($pin)\[last\] - [char::deck::Level $corner $level]) lt [char::deck::Number [expr {$rail * $vdd}]])"
     }
     return [list "let last = length(time) - 1" "let outcome = [join $terms { & }]"]
 }
@@ -191,13 +187,13 @@ proc char::latch::Energy {cell corner} {
         if {$volts == 0} {
             continue
         }
-        lappend lines "meas tran charge_$pin integ i(v_$pin) from=[Number $event] to=\$&stop"
+        lappend lines "meas tran charge_$pin integ i(v_$pin) from=[char::deck::Number $event] to=\$&stop"
         lappend energy "$volts * charge_$pin"
         lappend power "$volts * i(v_$pin)\[0\]"
     }
     lappend lines "let energy = -([join $energy { + }])"
     lappend lines "let leakage = -([join $power { + }])"
-    lappend lines "let window = stop - [Number $event]"
+    lappend lines "let window = stop - [char::deck::Number $event]"
     return $lines
 }
 
@@ -210,7 +206,7 @@ proc char::latch::ArcControl {cell corner run} {
     set output [dict get $arc output]
     set slews [llength [dict get $cell grid slews]]
     set loads [llength [dict get $cell grid loads]]
-    set half [Number [expr {$vdd / 2}]]
+    set half [char::deck::Number [expr {$vdd / 2}]]
     set lines {}
     set index 0
     foreach case [dict get $run cases] {
@@ -220,19 +216,19 @@ proc char::latch::ArcControl {cell corner run} {
         lappend lines "" "* case $index: $levels, $related $edge, $output $outedge"
         set point {}
         lappend point "let ramp = slews\[i\] / 0.6"
-        lappend point "let finish = [Number $event] + ramp"
+        lappend point "let finish = [char::deck::Number $event] + ramp"
         lappend point {*}[Sources $cell $corner $levels [char::describe::group $cell $related] $edge]
         lappend point "alter c_$output = loads\[j\]"
-        lappend point "let abstol = loads\[j\] * [Number $vdd] / 2e-9 / 1000"
+        lappend point "let abstol = loads\[j\] * [char::deck::Number $vdd] / 2e-9 / 1000"
         lappend point "option abstol = \$&abstol"
-        lappend point {*}[char::deck::Window $corner [list $output [dict get $case final]] {loads[j]} [Number $event]]
+        lappend point {*}[char::deck::Window $corner [list $output [dict get $case final]] {loads[j]} [char::deck::Number $event]]
         lappend point "if done = 0"
         lappend point "  echo \"unsettled case=$index slew=\$&i load=\$&j\" >> results.part"
         lappend point "end"
-        set after "td=[Number $event]"
+        set after "td=[char::deck::Number $event]"
         lappend point "meas tran delay trig v($related) val=$half $after $edge=1 targ v($output) val=$half $after $outedge=1"
-        set low [Number [expr {0.2 * $vdd}]]
-        set high [Number [expr {0.8 * $vdd}]]
+        set low [char::deck::Number [expr {0.2 * $vdd}]]
+        set high [char::deck::Number [expr {0.8 * $vdd}]]
         if {$outedge eq "rise"} {
             lappend point "meas tran transition trig v($output) val=$low $after rise=1 targ v($output) val=$high $after rise=1"
         } else {
@@ -258,23 +254,23 @@ proc char::latch::CapacitanceControl {cell corner run} {
         set edge [dict get $case edge]
         set levels [dict get $case levels]
         lappend lines "" "* case $index: $levels, $mover $edge"
-        lappend lines "let ramp = [Number [expr {[dict get $cell grid capacitance_slew] * 1e-9 / 0.6}]]"
-        lappend lines "let finish = [Number $event] + ramp"
+        lappend lines "let ramp = [char::deck::Number [expr {[dict get $cell grid capacitance_slew] * 1e-9 / 0.6}]]"
+        lappend lines "let finish = [char::deck::Number $event] + ramp"
         lappend lines {*}[Sources $cell $corner $levels [char::describe::group $cell $mover] $edge]
         lassign [char::plan::Levels $mover $edge] before after
         set checks {}
         foreach output [char::describe::outputs $cell] {
             lappend checks $output [lindex [char::describe::output $cell $output [dict merge $levels $after]] 0]
         }
-        lappend lines "option abstol = [Number [expr {$lightest * $vdd / 2e-9 / 1000}]]"
-        lappend lines {*}[char::deck::Window $corner $checks [Number $lightest] [Number $event]]
+        lappend lines "option abstol = [char::deck::Number [expr {$lightest * $vdd / 2e-9 / 1000}]]"
+        lappend lines {*}[char::deck::Window $corner $checks [char::deck::Number $lightest] [char::deck::Number $event]]
         lappend lines "if done = 0"
         lappend lines "  echo \"unsettled case=$index\" >> results.part"
         lappend lines "end"
         foreach pin [dict get $case pins] {
-            lappend lines "meas tran charge_$pin integ i(v_$pin) from=[Number $event] to=\$&stop"
+            lappend lines "meas tran charge_$pin integ i(v_$pin) from=[char::deck::Number $event] to=\$&stop"
             lappend lines "let standing_$pin = i(v_$pin)\[0\]"
-            lappend lines "let window = stop - [Number $event]"
+            lappend lines "let window = stop - [char::deck::Number $event]"
             lappend lines "echo \"charge case=$index pin=$pin charge=\$&charge_$pin standing=\$&standing_$pin window=\$&window\" >> results.part"
         }
         lappend lines "destroy all"
@@ -295,12 +291,12 @@ proc char::latch::PowerControl {cell corner run} {
         set edge [dict get $case edge]
         set levels [dict get $case levels]
         lappend lines "" "* case $index: $levels, $mover $edge"
-        lappend lines "option abstol = [Number [expr {$lightest * $vdd / 2e-9 / 1000}]]"
+        lappend lines "option abstol = [char::deck::Number [expr {$lightest * $vdd / 2e-9 / 1000}]]"
         set point {}
         lappend point "let ramp = slews\[i\] / 0.6"
-        lappend point "let finish = [Number $event] + ramp"
+        lappend point "let finish = [char::deck::Number $event] + ramp"
         lappend point {*}[Sources $cell $corner $levels [char::describe::group $cell $mover] $edge]
-        lappend point {*}[char::deck::Window $corner {} [Number $lightest] [Number $event]]
+        lappend point {*}[char::deck::Window $corner {} [char::deck::Number $lightest] [char::deck::Number $event]]
         lappend point {*}[Energy $cell $corner]
         lappend point "echo \"point case=$index slew=\$&i load=0 energy=\$&energy leakage=\$&leakage window=\$&window\" >> results.part"
         lappend point "destroy all"
@@ -345,7 +341,7 @@ proc char::latch::LeakageText {cell corner netlist run} {
         foreach pin [char::describe::outputs $cell] {
             set level [lindex [char::describe::output $cell $pin $levels] 0]
             lappend held "v(${pin}_$index)=[char::deck::Level $corner $level]"
-            lappend lines "c_${pin}_$index ${pin}_$index 0 [Number [expr {[lindex [dict get $cell grid loads] 0] * 1e-12}]]"
+            lappend lines "c_${pin}_$index ${pin}_$index 0 [char::deck::Number [expr {[lindex [dict get $cell grid loads] 0] * 1e-12}]]"
         }
         lappend lines ".nodeset [join $held]"
         lappend control "let power = -([join $terms { + }])"
@@ -421,7 +417,7 @@ proc char::latch::search {count top bottom body record} {
 
 # WL pulse of 50% width "width" from open, on ramps of "ramp": a trapezoid, or a triangle short of vdd
 proc char::latch::Pulse {corner} {
-    set vdd [Number [dict get $corner vdd]]
+    set vdd [char::deck::Number [dict get $corner vdd]]
     set lines {}
     lappend lines "let climb = (width + ramp) / 2"
     lappend lines "if climb > ramp"
@@ -441,8 +437,8 @@ proc char::latch::EnableSource {cell corner} {
     variable shut
     variable quick
     set enable [dict get $cell latch enable]
-    set vdd [Number [dict get $corner vdd]]
-    return "alter @v_$enable\[pwl\] = \[ 0 $vdd [Number $shut] $vdd [Number [expr {$shut + $quick}]] 0 \$&open 0 \$&top_start \$&peak \$&top_end \$&peak \$&shut_end 0 \]"
+    set vdd [char::deck::Number [dict get $corner vdd]]
+    return "alter @v_$enable\[pwl\] = \[ 0 $vdd [char::deck::Number $shut] $vdd [char::deck::Number [expr {$shut + $quick}]] 0 \$&open 0 \$&top_start \$&peak \$&top_end \$&peak \$&shut_end 0 \]"
 }
 
 # Bit line from the start value
@@ -464,7 +460,7 @@ proc char::latch::LineSource {cell corner pin start levels move} {
 proc char::latch::Loads {loading} {
     set lines {}
     dict for {pin load} $loading {
-        lappend lines "alter c_$pin = [Number [expr {$load * 1e-12}]]"
+        lappend lines "alter c_$pin = [char::deck::Number [expr {$load * 1e-12}]]"
     }
     return $lines
 }
@@ -487,11 +483,11 @@ proc char::latch::PulseControl {cell corner run} {
         lappend lines {*}[Loads [dict get $case loading]]
         set point {}
         lappend point "let ramp = related\[i\] / 0.6"
-        lappend point "let open = [Number [expr {$settle + $quick + $gap}]]"
+        lappend point "let open = [char::deck::Number [expr {$settle + $quick + $gap}]]"
         set body {}
         lappend body "let width = value"
         lappend body {*}[Pulse $corner]
-        lappend body "let stop = shut_end + [Number $after]"
+        lappend body "let stop = shut_end + [char::deck::Number $after]"
         lappend body [EnableSource $cell $corner]
         foreach pin [Lines $cell] {
             set level [Code $cell $pin $data]
@@ -500,7 +496,7 @@ proc char::latch::PulseControl {cell corner run} {
         lappend body "let step = stop / 200"
         lappend body "tran \$&step \$&stop 0 \$&step"
         lappend body {*}[Stored $cell $corner [dict create [dict get $cell latch enable] 0 [lindex [char::describe::stored $cell] 0] $data]]
-        lappend point {*}[search $count [Number $longest] 0 $body "case=$index related=\$&i constrained=0"]
+        lappend point {*}[search $count [char::deck::Number $longest] 0 $body "case=$index related=\$&i constrained=0"]
         lappend lines {*}[char::deck::Loop $slews "" $point]
         incr index
     }
@@ -528,23 +524,23 @@ proc char::latch::ConstraintControl {cell corner run} {
         lappend point "let ramp = related\[i\] / 0.6"
         lappend point "let shift = constrained\[j\] / 0.6"
         lappend point "let width = pulses\[i\]"
-        lappend point "let open = [Number [expr {$settle + $quick + $gap}]] + shift + [Number $gap]"
+        lappend point "let open = [char::deck::Number [expr {$settle + $quick + $gap}]] + shift + [char::deck::Number $gap]"
         lappend point "let fall = open + width + ramp / 2"
         set body {}
         if {$check eq "setup"} {
-            set top "width + ramp / 2 + shift / 2 + [Number $gap]"
-            set bottom "-(ramp / 2 + shift / 2 + [Number $gap])"
+            set top "width + ramp / 2 + shift / 2 + [char::deck::Number $gap]"
+            set bottom "-(ramp / 2 + shift / 2 + [char::deck::Number $gap])"
             lappend body "let move = fall - value - shift / 2"
         } else {
-            set top "ramp / 2 + shift / 2 + [Number $gap]"
-            set bottom "-(width + ramp / 2 + shift / 2 + [Number $gap])"
+            set top "ramp / 2 + shift / 2 + [char::deck::Number $gap]"
+            set bottom "-(width + ramp / 2 + shift / 2 + [char::deck::Number $gap])"
             lappend body "let move = fall + value - shift / 2"
         }
         lappend body "let move_end = move + shift"
         lappend body {*}[Pulse $corner]
-        lappend body "let stop = shut_end + [Number $after]"
+        lappend body "let stop = shut_end + [char::deck::Number $after]"
         lappend body "if move_end > shut_end"
-        lappend body "  let stop = move_end + [Number $after]"
+        lappend body "  let stop = move_end + [char::deck::Number $after]"
         lappend body "end"
         lappend body [EnableSource $cell $corner]
         foreach pin [Lines $cell] {
@@ -578,9 +574,9 @@ proc char::latch::text {cell corner netlist run pulses} {
     # ngspice takes a vector of one as a scalar and will not index it, so each list ends in an unused 0
     set lists [dict create slews [dict get $cell grid slews] related [dict get $cell constraint] constrained [dict get $cell constraint]]
     dict for {name values} $lists {
-        lappend lines "compose $name values [lmap value $values {Number [expr {$value * 1e-9}]}] 0"
+        lappend lines "compose $name values [lmap value $values {char::deck::Number [expr {$value * 1e-9}]}] 0"
     }
-    lappend lines "compose loads values [lmap value [dict get $cell grid loads] {Number [expr {$value * 1e-12}]}] 0"
+    lappend lines "compose loads values [lmap value [dict get $cell grid loads] {char::deck::Number [expr {$value * 1e-12}]}] 0"
     switch -- [dict get $run kind] {
         arc { lappend lines {*}[ArcControl $cell $corner $run] }
         capacitance { lappend lines {*}[CapacitanceControl $cell $corner $run] }
@@ -590,7 +586,7 @@ proc char::latch::text {cell corner netlist run pulses} {
             if {[llength $pulses] != [llength [dict get $cell constraint]]} {
                 error "[dict get $run name] needs one shortest pulse for each WL slew, not \"$pulses\""
             }
-            lappend lines "compose pulses values [lmap value $pulses {Number [expr {$value * 1e-9}]}] 0"
+            lappend lines "compose pulses values [lmap value $pulses {char::deck::Number [expr {$value * 1e-9}]}] 0"
             lappend lines {*}[ConstraintControl $cell $corner $run]
         }
     }

@@ -168,6 +168,24 @@ proc paint::mcon {x y} {
     rect viali $x $y [expr {$x + $paint::cut}] [expr {$y + $paint::cut}]
 }
 
+# The same, centred on a point {x y}
+proc paint::mcon_at {point} {
+    lassign $point x y
+    mcon [expr {$x - $paint::cut / 2}] [expr {$y - $paint::cut / 2}]
+}
+
+# Square of a layer about a point, half its side given
+proc paint::square {layer point half} {
+    lassign $point x y
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via1 about a point with its met2 cover; the met1 below is the caller's
+proc paint::via1_at {point} {
+    square via1 $point 0.13
+    square metal2 $point 0.16
+}
+
 # Ports are recorded as painted and labelled in the schematic's order at the end
 proc paint::pin {name layer x1 y1 x2 y2 direction {use signal}} {
     variable ports

@@ -14,28 +14,6 @@ paint::frame $cell $width
 set one [dice::half 0 0]
 set two [dice::half $dice::width 1]
 
-set cut $paint::cut
-set half_cut [expr {$cut / 2}]
-
-# mcon centred on a landing
-proc landing {point} {
-    lassign $point x y
-    paint::mcon [expr {$x - $paint::cut / 2}] [expr {$y - $paint::cut / 2}]
-}
-
-# square met1 pad of the given half size about a point
-proc pad {point size} {
-    lassign $point x y
-    paint::rect metal1 [expr {$x - $size}] [expr {$y - $size}] [expr {$x + $size}] [expr {$y + $size}]
-}
-
-# via1 with its met1 and met2 cover
-proc via {point} {
-    lassign $point x y
-    paint::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    paint::rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 lassign [tracks::band bitline] bitline_bottom bitline_top
 lassign [tracks::band node] node_bottom node_top
 
@@ -43,7 +21,7 @@ lassign [tracks::band node] node_bottom node_top
 foreach {half name} [list $one bl $one nbl $two bl $two nbl] {
     lassign [dict get $half $name] x y
     set point [list $x [expr {$y + 0.05}]]
-    landing $point
+    paint::mcon_at $point
     paint::rect metal1 [expr {$x - 0.145}] $bitline_bottom [expr {$x + 0.145}] $bitline_top
 }
 
@@ -51,22 +29,22 @@ foreach {half name} [list $one bl $one nbl $two bl $two nbl] {
 foreach half [list $one $two] {
     lassign [dict get $half own] x y
     set point [list $x [expr {($node_bottom + $node_top) / 2}]]
-    landing $point
+    paint::mcon_at $point
     paint::rect metal1 [expr {$x - 0.145}] $node_bottom [expr {$x + 0.145}] $node_top
 }
 
 # WL on group 1's M track
 set wl [list [tracks::pin_x $cell WL] [lindex [dict get $one wl] 1]]
-landing $wl
-pad $wl 0.145
+paint::mcon_at $wl
+paint::square metal1 $wl 0.145
 
 # B: group 1 on U to group 2 on L, on met2
 set b_one [dict get $one shared_b]
 set b_two [dict get $two shared_d]
 foreach point [list $b_one $b_two] {
-    landing $point
-    pad $point 0.16
-    via $point
+    paint::mcon_at $point
+    paint::square metal1 $point 0.16
+    paint::via1_at $point
 }
 lassign $b_one x1 y1
 lassign $b_two x2 y2
@@ -77,8 +55,8 @@ paint::rect metal2 [expr {$x2 - 0.16}] [expr {$y2 - 0.16}] [expr {$x2 + 0.16}] [
 set d_one [dict get $one shared_d]
 set d_two [dict get $two shared_b]
 foreach point [list $d_one $d_two] {
-    landing $point
-    pad $point 0.16
+    paint::mcon_at $point
+    paint::square metal1 $point 0.16
 }
 lassign $d_one x1 y1
 lassign $d_two x2 y2

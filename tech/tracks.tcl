@@ -59,7 +59,8 @@ namespace eval tracks {
         rm_dice {n 0.42 p 0.42}]
 
     # Leaf pins on met1: x of each pin strip centre and the strip's y
-    # extent. Leaves use no met2 or above.
+    # extent. Leaves use no met2 or above, but for rm_dice, whose B link
+    # between its halves crosses the D link and runs on met2.
     variable met1_pin_bottom 0.60
     variable met1_pin_top 2.12
     variable pins [dict create \
