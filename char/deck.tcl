@@ -331,6 +331,11 @@ proc char::deck::CapacitanceControl {cell corner run} {
                     lappend checks $output $value
                 }
             }
+
+            # an inner node that follows the mover must settle too before its level is read
+            dict for {node value} [char::describe::nodes $cell [dict merge [dict get $case levels] $after]] {
+                lappend checks x_cell.$node $value
+            }
         }
         lappend lines "option abstol = [Number [expr {$lightest * $vdd / 2e-9 / 1000}]]"
         lappend lines {*}[Window $corner $checks [Number $lightest]]
@@ -342,8 +347,25 @@ proc char::deck::CapacitanceControl {cell corner run} {
             lappend lines "let standing_$pin = i(v_$pin)\[0\]"
             lappend lines "echo \"charge case=$index pin=$pin charge=\$&charge_$pin standing=\$&standing_$pin window=\$&stop\" >> results.part"
         }
+        lappend lines {*}[Nodes $cell $index]
         lappend lines "destroy all"
         incr index
+    }
+    return $lines
+}
+
+# Level of each inner node at the end of a transient, or at an operating point, which
+# results.tcl holds to the state. ngspice will not index the scalar of an operating point.
+proc char::deck::Nodes {cell index {analysis tran}} {
+    set lines {}
+    foreach node [char::describe::names [dict get $cell nodes]] {
+        set probe "v(x_cell.$node)"
+        if {$analysis eq "op"} {
+            lappend lines "let node_$node = $probe"
+        } else {
+            lappend lines "let node_$node = $probe\[length($probe) - 1\]"
+        }
+        lappend lines "echo \"node case=$index pin=$node volts=\$&node_$node\" >> results.part"
     }
     return $lines
 }
@@ -368,6 +390,7 @@ proc char::deck::LeakageControl {cell corner run} {
         lappend lines "op"
         lappend lines "let power = -([join $terms { + }])"
         lappend lines "echo \"leakage case=$index power=\$&power\" >> results.part"
+        lappend lines {*}[Nodes $cell $index op]
         lappend lines "destroy all"
         incr index
     }

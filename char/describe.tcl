@@ -62,14 +62,43 @@ proc char::describe::Input {name args} {
     dict set current pins $name [dict merge [dict create direction input] $options]
 }
 
+# An output of a cell with no logic has no -function, and -settles gives the level that decks
+# wait for where it is driven
 proc char::describe::Output {name args} {
     variable current
-    set options [Options "output $name" $args {function three_state}]
-    if {![dict exists $options function]} {
-        error "output $name: no -function"
-    }
+    set options [Options "output $name" $args {function three_state settles}]
     NewName $name
     dict set current pins $name [dict merge [dict create direction output] $options]
+}
+
+# A cell with no logic of its own: storage nodes that a partner cell drives too, and inner
+# nodes whose levels follow them
+proc char::describe::Inout {name args} {
+    variable current
+    set options [Options "inout $name" $args {same complement}]
+    if {[dict exists $options complement] && [dict exists $options same]} {
+        error "inout $name: give one of -complement and -same"
+    }
+    NewName $name
+    dict set current pins $name [dict merge [dict create direction inout] $options]
+}
+
+proc char::describe::Node {name args} {
+    variable current
+    set options [Options "node $name" $args {same complement}]
+    if {[dict size $options] != 1} {
+        error "node $name: give one of -complement and -same"
+    }
+    NewName $name
+    dict lappend current nodes [dict merge [dict create name $name] $options]
+}
+
+proc char::describe::Logic {kind} {
+    variable current
+    if {$kind ne "none"} {
+        error "logic: the only kind is none, not \"$kind\""
+    }
+    dict set current logic $kind
 }
 
 proc char::describe::Arc {related output args} {
@@ -177,6 +206,7 @@ proc char::describe::NewName {name} {
         error "bad pin name $name"
     }
     if {[dict exists $current pins $name] || $name in [names [dict get $current supplies]]
+            || $name in [names [dict get $current nodes]]
             || $name in [dict values [dict filter [dict get $current latch] key state complement]]} {
         error "pin $name is described twice"
     }
@@ -200,7 +230,7 @@ proc char::describe::read {path {name ""}} {
         error "no description $path"
     }
     set current [dict create name $name area "" supplies {} pins {} arcs {} capacitance {} \
-        leakage {} power {} verilog "" latch {} pairs {} constraint {} \
+        leakage {} power {} verilog "" latch {} pairs {} constraint {} logic "" nodes {} \
         grid [dict create name "" slews {0.01 0.04 0.12 0.35 1.0} loads {0.0005 0.002 0.006 0.016 0.04} \
             capacitance_slew 0.05]]
 
@@ -212,6 +242,7 @@ proc char::describe::read {path {name ""}} {
     foreach {command target} {
         area Area supply Supply input Input output Output arc Arc capacitance Capacitance
         leakage Leakage power Power grid Grid verilog Verilog latch Latch pair Pair constraint Constraint
+        inout Inout node Node logic Logic
     } {
         interp alias $interp $command {} char::describe::$target
     }
@@ -254,12 +285,13 @@ proc char::describe::Check {cell} {
         foreach key {complement same} {
             if {[dict exists $pin $key]} {
                 set other [dict get $pin $key]
-                if {$other ni [independent $cell]} {
-                    error "input $name: $key $other must be an independent input"
+                set direction [dict get $pin direction]
+                if {$other ni [independent $cell] || [dict get $cell pins $other direction] ne $direction} {
+                    error "$direction $name: $key $other must be an independent $direction"
                 }
             }
         }
-        foreach key {function three_state} {
+        foreach key {function three_state settles} {
             if {[dict exists $pin $key]} {
                 foreach used [char::logic::pins [dict get $pin $key]] {
                     if {$used ni $named} {
@@ -267,6 +299,26 @@ proc char::describe::Check {cell} {
                     }
                 }
             }
+        }
+    }
+    if {[dict get $cell logic] eq "none"} {
+        CheckNone $cell
+    } else {
+        foreach name [outputs $cell] {
+            if {![dict exists $cell pins $name function]} {
+                error "output $name: no -function"
+            }
+            if {[dict exists $cell pins $name settles]} {
+                error "output $name: -settles is for a cell with logic none"
+            }
+        }
+        foreach name [inputs $cell] {
+            if {[dict get $cell pins $name direction] eq "inout"} {
+                error "inout $name: inout pins are for a cell with logic none"
+            }
+        }
+        if {[llength [dict get $cell nodes]]} {
+            error "inner nodes are for a cell with logic none"
         }
     }
     if {[dict size [dict get $cell latch]]} {
@@ -299,8 +351,31 @@ proc char::describe::Check {cell} {
             error "power [dict get $entry pin]: only input pins take their own energy"
         }
     }
-    if {[dict get $cell verilog] eq ""} {
+    if {[dict get $cell verilog] eq "" && [dict get $cell logic] ne "none"} {
         error "no verilog"
+    }
+}
+
+# A cell with no logic: ports, capacitance and leakage only
+proc char::describe::CheckNone {cell} {
+    foreach name [outputs $cell] {
+        if {[dict exists $cell pins $name function]} {
+            error "output $name: a cell with logic none has no -function"
+        }
+    }
+    foreach key {latch arcs power} {
+        if {[llength [dict get $cell $key]]} {
+            error "a cell with logic none takes no $key"
+        }
+    }
+    if {[dict get $cell verilog] ne ""} {
+        error "a cell with logic none takes no verilog"
+    }
+    foreach node [dict get $cell nodes] {
+        set other [dict get $node [expr {[dict exists $node same] ? "same" : "complement"}]]
+        if {$other ni [independent $cell]} {
+            error "node [dict get $node name]: $other must be an independent input or inout"
+        }
     }
 }
 
@@ -332,11 +407,11 @@ proc char::describe::CheckLatch {cell} {
     }
 }
 
-# Pin lists
+# Pin lists. Inouts count as inputs, since every deck drives them from sources.
 proc char::describe::inputs {cell} {
     set result {}
     dict for {name pin} [dict get $cell pins] {
-        if {[dict get $pin direction] eq "input"} {
+        if {[dict get $pin direction] in {input inout}} {
             lappend result $name
         }
     }
@@ -410,7 +485,23 @@ proc char::describe::complete {cell levels} {
 proc char::describe::known {cell levels} {
     set result [complete $cell $levels]
     foreach name [outputs $cell] {
-        dict set result $name [lindex [output $cell $name $levels] 0]
+        if {[dict exists $cell pins $name function] || [dict exists $cell pins $name settles]} {
+            dict set result $name [lindex [output $cell $name $levels] 0]
+        }
+    }
+    return $result
+}
+
+# Levels of the inner nodes in a legal state
+proc char::describe::nodes {cell levels} {
+    set levels [complete $cell $levels]
+    set result {}
+    foreach node [dict get $cell nodes] {
+        if {[dict exists $node same]} {
+            dict set result [dict get $node name] [dict get $levels [dict get $node same]]
+        } else {
+            dict set result [dict get $node name] [expr {![dict get $levels [dict get $node complement]]}]
+        }
     }
     return $result
 }
@@ -485,5 +576,14 @@ proc char::describe::output {cell name levels} {
     if {[dict exists $pin three_state]} {
         set floating [char::logic::evaluate [dict get $pin three_state] $levels]
     }
-    return [list [char::logic::evaluate [dict get $pin function] $levels] $floating]
+    if {[dict exists $pin function]} {
+        return [list [char::logic::evaluate [dict get $pin function] $levels] $floating]
+    }
+    if {[dict exists $pin settles]} {
+        return [list [char::logic::evaluate [dict get $pin settles] $levels] $floating]
+    }
+    if {!$floating} {
+        error "output $name: driven in $levels, with no -settles level"
+    }
+    return [list "" 1]
 }

@@ -339,6 +339,9 @@ proc char::liberty::Header {corner cells} {
     # Templates of every grid in use; a name that two grids would share fails
     set done {}
     foreach cell $cells {
+        if {[dict get $cell logic] eq "none"} {
+            continue
+        }
         set templates [Templates $cell]
         set slews [dict get $templates slews]
         set loads [dict get $templates loads]
@@ -437,18 +440,30 @@ proc char::liberty::Cell {cell corner area data} {
         lappend body "            direction : \"[dict get $description direction]\";"
         lappend body "            related_power_pin : \"$power\";"
         lappend body "            related_ground_pin : \"$ground\";"
-        if {[dict exists $data capacitance $pin]} {
+        if {[dict exists $data capacitance $pin] && [dict get $description direction] eq "inout"} {
+            # An inout is a storage node that the cell itself holds at one level, so on one edge its
+            # source also carries the holding device's current until the inner node flips. Only the
+            # lesser edge is a capacitance.
+            set rise [dict get $data capacitance $pin rise]
+            set fall [dict get $data capacitance $pin fall]
+            lappend body "            capacitance : [Number [expr {min($rise, $fall)}]];"
+        } elseif {[dict exists $data capacitance $pin]} {
             set rise [dict get $data capacitance $pin rise]
             set fall [dict get $data capacitance $pin fall]
             lappend body "            capacitance : [Number [expr {($rise + $fall) / 2}]];"
             lappend body "            rise_capacitance : [Number $rise];"
             lappend body "            fall_capacitance : [Number $fall];"
-        } elseif {[dict get $description direction] eq "input"} {
-            error "input $pin has no capacitance"
+        } elseif {[dict get $description direction] in {input inout}} {
+            error "[dict get $description direction] $pin has no capacitance"
         } elseif {[dict exists $description three_state]} {
             error "three-state output $pin has no capacitance"
         }
-        if {[dict get $description direction] eq "output"} {
+        if {[dict get $description direction] eq "output" && ![dict exists $description function]} {
+            # No function, arcs or load limit: the cell's logic lives in its pair
+            if {[dict exists $description three_state]} {
+                lappend body "            three_state : \"[dict get $description three_state]\";"
+            }
+        } elseif {[dict get $description direction] eq "output"} {
             lappend body "            function : \"[dict get $description function]\";"
             if {[dict exists $description three_state]} {
                 lappend body "            three_state : \"[dict get $description three_state]\";"

@@ -103,8 +103,10 @@ proc char::plan::CapacitanceCases {cell entry} {
             }
         }
     } else {
-        if {[dict exists $cell pins $pin complement]} {
-            set pin [dict get $cell pins $pin complement]
+        foreach key {complement same} {
+            if {[dict exists $cell pins $pin $key]} {
+                set pin [dict get $cell pins $pin $key]
+            }
         }
         set group [char::describe::group $cell $pin]
         foreach levels [char::describe::states $cell [list $pin] $when] {

@@ -174,7 +174,9 @@ proc char::results::table {cell corner run path} {
             }
         }
         capacitance {
+            set nodes [Split records node]
             set table [Collect $records charge {case pin} {charge standing window} $path]
+            Inner $cell $corner $run [Collect $nodes node {case pin} {volts} $path] $path
             foreach case $cases {
                 foreach pin [dict get [lindex [dict get $run cases] $case] pins] {
                     lappend keys [list $case $pin]
@@ -189,8 +191,8 @@ proc char::results::table {cell corner run path} {
             }
             if {[dict size [dict get $cell latch]]} {
                 Held $cell $corner $run [Collect $nodes node {case pin} {volts} $path] $path
-            } elseif {[llength $nodes]} {
-                error "$path: unexpected node record"
+            } else {
+                Inner $cell $corner $run [Collect $nodes node {case pin} {volts} $path] $path
             }
         }
         pulse - constraint {
@@ -258,5 +260,33 @@ proc char::results::Held {cell corner run nodes path} {
     }
     if {[dict size $nodes] != $index * [llength [char::describe::outputs $cell]]} {
         error "$path: [dict size $nodes] node levels where [expr {$index * [llength [char::describe::outputs $cell]]}] were expected"
+    }
+}
+
+# Every inner node at the level of its state when the run ends: after the move in a
+# capacitance run, so that a state that writes or fights the cell fails
+proc char::results::Inner {cell corner run nodes path} {
+    set vdd [dict get $corner vdd]
+    set names [char::describe::names [dict get $cell nodes]]
+    set index 0
+    foreach case [dict get $run cases] {
+        set levels [dict get $case levels]
+        if {[dict get $run kind] eq "capacitance" && [dict get $cell pins [dict get $case mover] direction] ne "output"} {
+            dict set levels [dict get $case mover] [expr {[dict get $case edge] eq "rise"}]
+        }
+        dict for {name level} [char::describe::nodes $cell $levels] {
+            set key [list $index $name]
+            if {![dict exists $nodes $key]} {
+                error "$path: no level of $name in case $index"
+            }
+            set volts [dict get $nodes $key volts]
+            if {abs($volts - $level * $vdd) > $::char::latch::rail * $vdd} {
+                error "$path: case $index leaves $name at $volts V, not at $level"
+            }
+        }
+        incr index
+    }
+    if {[dict size $nodes] != $index * [llength $names]} {
+        error "$path: [dict size $nodes] node levels where [expr {$index * [llength $names]}] were expected"
     }
 }

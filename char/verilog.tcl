@@ -159,9 +159,22 @@ proc char::verilog::text {cell library} {
     lappend lines ""
     lappend lines "module $name ([join $ports {, }]);"
     dict for {pin description} [dict get $cell pins] {
-        lappend lines "    [dict get $description direction] $pin;"
+        set pins [char::liberty::children $liberty pin $pin]
+        if {[llength $pins] != 1} {
+            error "Liberty cell $name has no pin $pin"
+        }
+        set direction [char::liberty::attribute [lindex $pins 0] direction]
+        if {$direction ne [dict get $description direction]} {
+            error "pin $pin is $direction in Liberty and [dict get $description direction] in the description"
+        }
+        lappend lines "    $direction $pin;"
     }
     lappend lines ""
+    if {[dict get $cell logic] eq "none"} {
+        lappend lines "    // No logic of its own: ports and directions only"
+        lappend lines "endmodule"
+        return [join $lines \n]\n
+    }
     foreach line [split [dict get $cell verilog] \n] {
         lappend lines "    [string trim $line]"
     }

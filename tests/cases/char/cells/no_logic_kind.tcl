@@ -1,0 +1,8 @@
+# A kind of logic that does not exist
+
+area 2.0
+supply VPWR primary_power
+supply VGND primary_ground
+input EN
+output Y -three_state "!EN"
+logic partial
