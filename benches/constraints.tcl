@@ -21,14 +21,20 @@ namespace eval constraints {
     # Least shortfall, so that a constraint near zero still moves far enough to matter
     variable floor 5e-12
 
-    # Stored: every node this share of vdd from its rail
+    # A run is judged this long after its last edge ends. It has stored when every node is
+    # within rail times vdd of its rail and moved less than still times vdd over the window
+    # before, so that a write still settling out of a hang between the rails is not stored.
+    # The characteriser's searches judge the same way.
+    variable settle 5e-9
+    variable window 1e-9
+    variable still 0.01
     variable rail 0.1
-    # Judged after the last edge
-    variable settle 3e-9
-    # Quiet time between steps
-    variable gap 3e-10
-    # Transient step
-    variable step 5e-12
+    # Quiet time between steps. WL shuts two steps before the pulse opens, and the kick of
+    # its fall takes about 1 ns to die away at ss with 8 fF on the nodes.
+    variable gap 6e-10
+    # Solver and largest time step, the characteriser's
+    variable options "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
+    variable step 2e-11
 }
 
 # Liberty
@@ -368,7 +374,13 @@ proc constraints::Net {port} {
 
 proc constraints::deck {name description loads runs vdd thresholds header netlist} {
     variable settle
+    variable window
+    variable options
     variable step
+    # ngspice measures a window past the end of the run as 0 V without a word
+    if {!($window > 0 && $window < $settle)} {
+        error "the judging window of [Picoseconds $window] ps must lie inside the [Picoseconds $settle] ps after the last edge"
+    }
     set ports [char::deck::ports $netlist $name]
     set supplies [dict get $description supplies]
     set lines [list "* constraints of $name" ".include $header" ".include $netlist" ""]
@@ -393,8 +405,7 @@ proc constraints::deck {name description loads runs vdd thresholds header netlis
         }
         lappend lines "c_[Net $node] [Net $node] 0 [char::deck::Number $load]"
     }
-    # The characteriser's integration, so both judge the same edge
-    lappend lines "" ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15" ".control" "set num_threads=1"
+    lappend lines "" ".option $options" ".control" "set num_threads=1"
 
     set number 0
     foreach run $runs {
@@ -405,20 +416,29 @@ proc constraints::deck {name description loads runs vdd thresholds header netlis
             set points [lmap point [dict get $wave points] {char::deck::Number $point}]
             lappend lines "alter @v_[Net $line]\[pwl\] = \[ [join $points] \]"
         }
-        lappend lines "tran [char::deck::Number $step] [char::deck::Number [expr {$end + $settle}]]" "let last = length(time) - 1"
-        set values {}
+        set largest [char::deck::Number $step]
+        set stop [char::deck::Number [expr {$end + $settle}]]
+        set quiet [char::deck::Number [expr {$end + $settle - $window}]]
+        lappend lines "tran $largest $stop 0 $largest" "let last = length(time) - 1"
+        set levels {}
+        set swings {}
         foreach node [dict keys $loads] {
-            lappend lines "let node_[Net $node] = v([Net $node])\[last\]"
-            lappend values "\$&node_[Net $node]"
+            set net [Net $node]
+            lappend lines "let node_$net = v($net)\[last\]" \
+                "meas tran high_$net max v($net) from=$quiet to=$stop" \
+                "meas tran low_$net min v($net) from=$quiet to=$stop" \
+                "let swing_$net = high_$net - low_$net"
+            lappend levels "\$&node_$net"
+            lappend swings "\$&swing_$net"
         }
-        lappend lines "echo result $number [join $values]"
+        lappend lines "echo result $number [join $levels] [join $swings]"
         incr number
     }
     lappend lines "quit" ".endc" ".end"
     return [join $lines \n]\n
 }
 
-# Final node voltages by run
+# Final node voltages, then each node's swing over the window, by run
 proc constraints::results {path count width} {
     char::results::log $path
     set channel [open $path]
@@ -431,7 +451,7 @@ proc constraints::results {path count width} {
         }
         set words [regexp -all -inline {\S+} $line]
         set number [lindex $words 1]
-        if {[llength $words] != $width + 2 || ![string is digit -strict $number] || $number >= $count} {
+        if {[llength $words] != 2 * $width + 2 || ![string is digit -strict $number] || $number >= $count} {
             error "$path: cannot read \"$line\""
         }
         if {[dict exists $result $number]} {
@@ -449,15 +469,27 @@ proc constraints::results {path count width} {
 
 # Judgement
 
-proc constraints::stored {description data voltages vdd} {
+# Outcome of one run: stored, moving (near the rails but still settling) or lost
+proc constraints::outcome {description data values vdd} {
     variable rail
-    foreach {node level} [dict get $description nodes] voltage $voltages {
+    variable still
+    set count [dict size [dict get $description nodes]]
+    if {[llength $values] != 2 * $count} {
+        error "[llength $values] values where $count levels and $count swings were expected"
+    }
+    set result stored
+    foreach {node level} [dict get $description nodes] voltage [lrange $values 0 $count-1] swing [lrange $values $count end] {
         set expected [expr {$data ? $level : !$level}]
+        if {$swing < 0} {
+            error "$node has a negative swing, $swing V"
+        }
         if {abs($voltage - $expected * $vdd) > $rail * $vdd} {
-            return 0
+            set result lost
+        } elseif {$swing >= $still * $vdd && $result eq "stored"} {
+            set result moving
         }
     }
-    return 1
+    return $result
 }
 
 # A constraint holds when every run at its value stores and some run short of it does not
@@ -470,6 +502,16 @@ proc constraints::verdict {stated short} {
         lappend reasons "still stored when short"
     }
     return $reasons
+}
+
+# The judgement as the output states it
+proc constraints::rule {} {
+    variable settle
+    variable window
+    variable still
+    variable rail
+    return [format "judged %.3g ns after the last edge: stored when every node is within %.3g%% of vdd of its rail and moved less than %.3g%% of vdd over the last %.3g ns" \
+        [expr {$settle * 1e9}] [expr {$rail * 100}] [expr {$still * 100}] [expr {$window * 1e9}]]
 }
 
 proc constraints::Label {constraint} {
@@ -485,36 +527,38 @@ proc constraints::judge {description runs results vdd} {
         set constraint [dict get $run constraint]
         set key [list [dict get $run index] [Label $constraint]]
         set data [dict get $run data]
-        set ok [stored $description $data [dict get $results $number] $vdd]
-        dict lappend outcomes $key [list [dict get $run at] $data [dict get $run value] $ok]
+        if {[catch {outcome $description $data [dict get $results $number] $vdd} outcome]} {
+            error "run $number: $outcome"
+        }
+        dict lappend outcomes $key [list [dict get $run at] $data [dict get $run value] $outcome]
         incr number
     }
     set failures 0
     dict for {key list} $outcomes {
         set stated {}
         set short {}
-        foreach outcome $list {
-            lassign $outcome at data value ok
-            lappend $at $ok
-            dict set cases $data $at [list $value $ok]
+        foreach entry $list {
+            lassign $entry at data value outcome
+            lappend $at [expr {$outcome eq "stored"}]
+            dict set cases $data $at [list $value $outcome]
         }
         set reasons [verdict $stated $short]
         if {[llength $reasons]} {
             incr failures
         }
         dict for {data pair} $cases {
-            lassign [dict get $pair stated] value okstated
-            lassign [dict get $pair short] shortvalue okshort
-            lappend rows [list [lindex $key 1] $data [Picoseconds $value] [Word $okstated] \
-                [Picoseconds $shortvalue] [Word $okshort] [expr {[llength $reasons] ? [join $reasons {; }] : "ok"}]]
+            lassign [dict get $pair stated] value atstated
+            lassign [dict get $pair short] shortvalue atshort
+            lappend rows [list [lindex $key 1] $data [Picoseconds $value] [Word $atstated] \
+                [Picoseconds $shortvalue] [Word $atshort] [expr {[llength $reasons] ? [join $reasons {; }] : "ok"}]]
         }
         unset cases
     }
     return [dict create rows $rows failures $failures]
 }
 
-proc constraints::Word {ok} {
-    return [expr {$ok ? "stored" : "not stored"}]
+proc constraints::Word {outcome} {
+    return [dict get {stored stored moving moving lost {not stored}} $outcome]
 }
 
 proc constraints::table {rows} {
@@ -611,6 +655,7 @@ proc constraints::main {arguments} {
         set results [results $log [llength $runs] [dict size [dict get $data loads]]]
         set judged [judge $description $runs $results $vdd]
         puts "$name at [Environment SIGNOFF_CORNER], [file tail $liberty], table index 0 on both axes"
+        puts [rule]
         puts [table [dict get $judged rows]]
         puts ""
         lappend figures "[dict get $description figure] = [dict get $judged failures]"

@@ -13,19 +13,37 @@ namespace eval char::latch {
     variable gap 5e-11
     # Bisection runs after the ends
     variable count 10
+    # A search's pulse opens this long after the lines have taken their levels. Shutting the
+    # enable kicks the stored nodes by about 60 mV, and at ss with 8 fF the pull-ups take
+    # about 1 ns to bring them back, so a pulse that opens sooner writes over a half-restored
+    # value and finds a hold edge 2 ps early.
+    variable rest 1.2e-9
     # The stated shortest pulse is the search's widened by this. Setup and hold take the stated
     # pulse, the worst that Liberty allows, and must not start on the edge of a failed write.
     variable widen 1.05
     # Setup and hold are stated this far past the last passing search point (ns, share), so
     # that a rerun with another time step still stores at the stated value
     variable guard {0.002 0.02}
+    # A solver 10 times tighter in reltol and 4 times in step moves no search's edge by more
+    # than this (ns). The most seen was 0.66 ps, at ss with both slews at 350 ps. The guard
+    # band and the widening start this far past the last passing point, so that they also
+    # hold against the edge at the tighter settings. tests/char_solver.test holds the worst
+    # searches to it.
+    variable tolerance 0.0008
     # Top of the pulse search
     variable longest 1e-9
-    # A node is stored within this share of vdd of its rail, this long after the last edge ends.
-    # Near the edge of a write the nodes settle slowly, so every search judges at the same delay,
-    # which is the constraint bench's.
-    variable after 3e-9
+    # A node is stored within this share of vdd of its rail, this long after the last edge ends,
+    # having moved less than still times vdd over the window before. Near the edge of a write
+    # the nodes hang between the rails and then settle, so a write that is still settling when
+    # judged counts as lost. The constraint bench judges the same way.
+    variable after 5e-9
+    variable window 1e-9
+    variable still 0.01
     variable rail 0.1
+    # Solver and largest time step of the searches. With reltol 1e-3 the edges under a slow
+    # WL ramp move by up to 2 ps.
+    variable options "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
+    variable step 2e-11
 }
 
 # Output loadings in pF: all heavy, then each side heavy alone
@@ -102,7 +120,12 @@ proc char::latch::Bench {cell corner netlist run} {
     foreach pin [char::describe::outputs $cell] {
         lappend lines "c_$pin $pin 0 $lightest"
     }
-    lappend lines "" ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+    if {[dict get $run kind] in {pulse constraint}} {
+        variable options
+        lappend lines "" ".option $options"
+    } else {
+        lappend lines "" ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+    }
     return $lines
 }
 
@@ -161,17 +184,29 @@ proc char::latch::Sources {cell corner levels movers edge} {
     return $lines
 }
 
-# Outputs near their rails. In a let line ngspice takes < for a redirection, so the
-# comparison is lt.
+# Outputs near their rails at stop and still over the window before it. In a let line
+# ngspice takes < for a redirection, so the comparison is lt.
 proc char::latch::Stored {cell corner levels} {
     variable rail
+    variable window
+    variable still
+    variable after
+    # ngspice measures a window before the start of the run as 0 V without a word
+    if {!($window > 0 && $window < $after)} {
+        error [format "the judging window of %.3g ns must lie inside the %.3g ns after the last edge" [expr {$window * 1e9}] [expr {$after * 1e9}]]
+    }
     set vdd [dict get $corner vdd]
+    set lines [list "let last = length(time) - 1" "let quiet = stop - [char::deck::Number $window]"]
     set terms {}
     foreach pin [char::describe::outputs $cell] {
         set level [lindex [char::describe::output $cell $pin $levels] 0]
+        lappend lines "meas tran high_$pin max v($pin) from=\$&quiet to=\$&stop"
+        lappend lines "meas tran low_$pin min v($pin) from=\$&quiet to=\$&stop"
         lappend terms "(abs(v($pin)\[last\] - [char::deck::Level $corner $level]) lt [char::deck::Number [expr {$rail * $vdd}]])"
+        lappend terms "((high_$pin - low_$pin) lt [char::deck::Number [expr {$still * $vdd}]])"
     }
-    return [list "let last = length(time) - 1" "let outcome = [join $terms { & }]"]
+    lappend lines "let outcome = [join $terms { & }]"
+    return $lines
 }
 
 # Supply charge from the event on. Leakage comes from the operating point, which holds the
@@ -465,11 +500,17 @@ proc char::latch::Loads {loading} {
     return $lines
 }
 
+proc char::latch::Transient {} {
+    variable step
+    set largest [char::deck::Number $step]
+    return "tran $largest \$&stop 0 $largest"
+}
+
 # Shortest pulse that writes each value over the other
 proc char::latch::PulseControl {cell corner run} {
     variable settle
     variable quick
-    variable gap
+    variable rest
     variable count
     variable longest
     variable after
@@ -483,7 +524,7 @@ proc char::latch::PulseControl {cell corner run} {
         lappend lines {*}[Loads [dict get $case loading]]
         set point {}
         lappend point "let ramp = related\[i\] / 0.6"
-        lappend point "let open = [char::deck::Number [expr {$settle + $quick + $gap}]]"
+        lappend point "let open = [char::deck::Number [expr {$settle + $quick + $rest}]]"
         set body {}
         lappend body "let width = value"
         lappend body {*}[Pulse $corner]
@@ -493,8 +534,7 @@ proc char::latch::PulseControl {cell corner run} {
             set level [Code $cell $pin $data]
             lappend body [LineSource $cell $corner $pin $start [list $level $level] 0]
         }
-        lappend body "let step = stop / 200"
-        lappend body "tran \$&step \$&stop 0 \$&step"
+        lappend body [Transient]
         lappend body {*}[Stored $cell $corner [dict create [dict get $cell latch enable] 0 [lindex [char::describe::stored $cell] 0] $data]]
         lappend point {*}[search $count [char::deck::Number $longest] 0 $body "case=$index related=\$&i constrained=0"]
         lappend lines {*}[char::deck::Loop $slews "" $point]
@@ -507,6 +547,7 @@ proc char::latch::PulseControl {cell corner run} {
 proc char::latch::ConstraintControl {cell corner run} {
     variable settle
     variable quick
+    variable rest
     variable gap
     variable count
     variable after
@@ -524,7 +565,7 @@ proc char::latch::ConstraintControl {cell corner run} {
         lappend point "let ramp = related\[i\] / 0.6"
         lappend point "let shift = constrained\[j\] / 0.6"
         lappend point "let width = pulses\[i\]"
-        lappend point "let open = [char::deck::Number [expr {$settle + $quick + $gap}]] + shift + [char::deck::Number $gap]"
+        lappend point "let open = [char::deck::Number [expr {$settle + $quick + $rest}]] + shift + [char::deck::Number $gap]"
         lappend point "let fall = open + width + ramp / 2"
         set body {}
         if {$check eq "setup"} {
@@ -553,8 +594,7 @@ proc char::latch::ConstraintControl {cell corner run} {
             }
             lappend body [LineSource $cell $corner $pin $start $levels $moving]
         }
-        lappend body "let step = stop / 200"
-        lappend body "tran \$&step \$&stop 0 \$&step"
+        lappend body [Transient]
         lappend body {*}[Stored $cell $corner [dict create [dict get $cell latch enable] 0 [lindex [char::describe::stored $cell] 0] $data]]
         lappend point {*}[search $count $top $bottom $body "case=$index related=\$&i constrained=\$&j"]
         lappend lines {*}[char::deck::Loop $slews $slews $point]
@@ -664,15 +704,22 @@ proc char::latch::worst {name bounds rows columns} {
 # Setup or hold table with the guard band added, in ns
 proc char::latch::guarded {table} {
     variable guard
+    variable tolerance
     lassign $guard least share
-    return [lmap row $table {lmap value $row {expr {$value + max($least, $share * abs($value))}}}]
+    return [lmap row $table {lmap value $row {expr {$value + $tolerance + max($least, $share * abs($value))}}}]
+}
+
+# Stated shortest pulse from the last passing width, in ns
+proc char::latch::stated {width} {
+    variable widen
+    variable tolerance
+    return [expr {($width + $tolerance) * $widen}]
 }
 
 # Stated shortest pulse at each WL slew, in ns
 proc char::latch::shortest {cell run table} {
-    variable widen
     set rows [worst [dict get $run name] [bounds $run $table] [llength [dict get $cell constraint]] 1]
-    return [lmap row $rows {expr {[lindex $row 0] * $widen}}]
+    return [lmap row $rows {stated [lindex $row 0]}]
 }
 
 proc char::latch::pulses {cell corner folder} {

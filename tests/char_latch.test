@@ -151,7 +151,7 @@ test char-latch-16 {the shortest pulse of each slew is the greatest over values 
     set result
 } -result {{0.09 0.2} {0.09 0.2}}
 
-test char-latch-17 {the stated shortest pulse is the greatest search result, widened} -body {
+test char-latch-17 {the stated shortest pulse is the greatest search result, moved out by the tolerance and widened} -body {
     set run [dict create name pulse_WL kind pulse cases {{} {}}]
     set table {}
     foreach case {0 1} pass {1.2e-10 1e-10} {
@@ -161,7 +161,11 @@ test char-latch-17 {the stated shortest pulse is the greatest search result, wid
         }
     }
     lmap value [char::latch::shortest $cell $run $table] {format %.4f $value}
-} -result {0.1260 0.2520}
+} -result {0.1268 0.2528}
+
+test char-latch-17b {setup and hold take 2 ps past the tolerance below 100 ps and 2% above it, either sign} -body {
+    lmap value [concat {*}[char::latch::guarded {{0.099 0.101} {-0.099 -0.101}}]] {format %.5f $value}
+} -result {0.10180 0.10382 -0.09620 -0.09818}
 
 test char-latch-18 {a step just wider than the bracket allows fails, one just inside passes} -body {
     set step [expr {2e-9 / 1024}]
@@ -178,6 +182,40 @@ test char-latch-19 {a search one run past its count fails} -body {
     set fields [dict create top 1e-9 bottom -1e-9 stored_top 1 stored_bottom 0 pass 1e-10 fail 9.9e-11 runs 13]
     char::latch::bounds [searchrun constraint] [dict create {0 0 0} $fields]
 } -returnCodes error -result "made_up case 0 at slews 0/0: 13 runs where 12 were expected"
+
+# The judgement of a search on made-up node waveforms: levels at stop, and a swing of d
+# volts on C between 5.2 and 5.8 ns, inside the last ns before stop
+test char-latch-46 {a node just inside its rail band and still is stored; one just outside, or moving just over 1% of vdd, is not} -body {
+    set folder [file join $scratch stored]
+    file mkdir $folder
+    set lines [list "* stored" "va A 0 dc 0" "vb B 0 dc 0" "vc C 0 dc 0" "vd D 0 dc 0" ".control"]
+    foreach {a c d} {1.8 1.8 0 1.63 1.8 0 1.61 1.8 0 1.8 1.8 0.0175 1.8 1.8 0.0185 1.8 1.63 0.0175} {
+        lappend lines "alter @va\[dc\] = $a" "alter @vb\[dc\] = 0" "alter @vd\[dc\] = 0" \
+            "alter @vc\[pwl\] = \[ 0 [expr {$c - $d}] 5.2e-9 [expr {$c - $d}] 5.8e-9 $c \]" \
+            "let stop = 6e-9" [char::latch::Transient] \
+            {*}[char::latch::Stored $cell $corner {WL 0 IQ 1}] \
+            "echo outcome \$&outcome" "destroy all"
+    }
+    lappend lines "quit" ".endc" ".end"
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join [string map {"vc C 0 dc 0" "vc C 0 pwl(0 0 1 0)"} $lines] \n]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts -nonewline $channel [char::deck::spiceinit]
+    close $channel
+    set output [exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1"]
+    lmap {- value} [regexp -all -inline -line {^outcome (\S+)$} $output] {set value}
+} -result {1 1 0 1 0 1}
+
+test char-latch-47 {a judging window as long as the time after the last edge fails} -body {
+    set saved $char::latch::window
+    set char::latch::window $char::latch::after
+    try {
+        char::latch::Stored $cell $corner {WL 0 IQ 1}
+    } finally {
+        set char::latch::window $saved
+    }
+} -returnCodes error -result {the judging window of 5 ns must lie inside the 5 ns after the last edge}
 
 # Results files of a search
 set reduced [dict replace $cell constraint {0.04}]

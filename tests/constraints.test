@@ -97,7 +97,7 @@ proc figure {output} {
 proc results {output} {
     set result {}
     foreach line [split $output \n] {
-        if {[regexp {^((?:setup|hold|pulse) \S+ (?:rise|fall))\s+([01])\s+\S+\s+(?:not )?stored\s+\S+\s+(?:not )?stored\s+(.+)$} $line -> name data verdict]} {
+        if {[regexp {^((?:setup|hold|pulse) \S+ (?:rise|fall))\s+([01])\s+\S+\s+(?:not stored|stored|moving)\s+\S+\s+(?:not stored|stored|moving)\s+(.+)$} $line -> name data verdict]} {
             dict set result "$name $data" $verdict
         }
     }
@@ -117,12 +117,49 @@ test constraints-short-1 {the 5 ps floor rules up to 16.7 ps, 30% above} -body {
 # Judgement
 
 test constraints-stored-1 {a node just inside 10% of its rail counts, just outside it does not} -body {
-    list [constraints::stored $description 1 {1.621 0.179 1.8 0} 1.8] \
-        [constraints::stored $description 1 {1.619 0 1.8 0} 1.8] \
-        [constraints::stored $description 1 {1.8 0.181 1.8 0} 1.8] \
-        [constraints::stored $description 0 {0.179 1.8 0 1.621} 1.8] \
-        [constraints::stored $description 0 {0 1.8 0.181 1.8} 1.8]
-} -result {1 0 0 1 0}
+    list [constraints::outcome $description 1 {1.621 0.179 1.8 0 0 0 0 0} 1.8] \
+        [constraints::outcome $description 1 {1.619 0 1.8 0 0 0 0 0} 1.8] \
+        [constraints::outcome $description 1 {1.8 0.181 1.8 0 0 0 0 0} 1.8] \
+        [constraints::outcome $description 0 {0.179 1.8 0 1.621 0 0 0 0} 1.8] \
+        [constraints::outcome $description 0 {0 1.8 0.181 1.8 0 0 0 0} 1.8]
+} -result {stored lost lost stored lost}
+
+test constraints-stored-2 {a node that moved just under 1% of vdd in the window is still, one just over is moving} -body {
+    list [constraints::outcome $description 1 {1.8 0 1.8 0 0.0179 0 0 0} 1.8] \
+        [constraints::outcome $description 1 {1.8 0 1.8 0 0.0181 0 0 0} 1.8] \
+        [constraints::outcome $description 0 {0 1.8 0 1.8 0 0 0 0.0179} 1.8] \
+        [constraints::outcome $description 0 {0 1.8 0 1.8 0 0 0 0.0181} 1.8]
+} -result {stored moving stored moving}
+
+test constraints-stored-3 {a point inside the rails but still moving is not stored, whichever node moves} -body {
+    set result {}
+    foreach swings {{0.05 0 0 0} {0 0 0 0.05}} {
+        set outcome [constraints::outcome $description 1 [concat {1.75 0.02 1.79 0} $swings] 1.8]
+        lappend result $outcome [constraints::verdict [list [expr {$outcome eq "stored"}]] {0}]
+    }
+    set result
+} -result {moving {{not stored at the stated value}} moving {{not stored at the stated value}}}
+
+test constraints-stored-4 {a lost node outweighs a moving one, in both orders} -body {
+    list [constraints::outcome $description 1 {1.5 0 1.8 0 0 0 0.05 0} 1.8] \
+        [constraints::outcome $description 1 {1.8 0 1.5 0 0.05 0 0 0} 1.8]
+} -result {lost lost}
+
+test constraints-stored-5 {a run without its swings, or with a negative swing, fails} -body {
+    list [catch {constraints::outcome $description 1 {1.8 0 1.8 0} 1.8} message] $message \
+        [catch {constraints::outcome $description 1 {1.8 0 1.8 0 0 -0.001 0 0} 1.8} message] $message
+} -result {1 {4 values where 4 levels and 4 swings were expected} 1 {B has a negative swing, -0.001 V}}
+
+test constraints-rule-1 {the bench judges and integrates as the characteriser's searches do} -body {
+    source [file join $root char latch.tcl]
+    set result {}
+    foreach {bench searches} {settle after window window still still rail rail options options step step} {
+        if {[set constraints::$bench] ne [set char::latch::$searches]} {
+            lappend result "$bench [set constraints::$bench] against $searches [set char::latch::$searches]"
+        }
+    }
+    set result
+} -result {}
 
 test constraints-verdict-1 {a constraint fails on any run not stored at its value, in either order} -body {
     list [constraints::verdict {1 0} {0 0}] [constraints::verdict {0 1} {0 0}] [constraints::verdict {1 1} {0 0}]
@@ -248,34 +285,38 @@ proc log {name text} {
     return $path
 }
 
-test constraints-results-1 {final voltages by run} -body {
-    set result [constraints::results [log good "Circuit: x\nresult 1 0 1.8 0 1.8\nresult 0 1.79 1E-06 1.8 -2e-3\n"] 2 4]
+test constraints-results-1 {final voltages and swings by run} -body {
+    set result [constraints::results [log good "Circuit: x\nresult 1 0 1.8 0 1.8 0 0 0 0\nresult 0 1.79 1E-06 1.8 -2e-3 0.01 0 2e-4 0\n"] 2 4]
     dict map {run values} $result {lmap value $values {format %.3g $value}}
-} -result {1 {0 1.8 0 1.8} 0 {1.79 1e-06 1.8 -0.002}}
+} -result {1 {0 1.8 0 1.8 0 0 0 0} 0 {1.79 1e-06 1.8 -0.002 0.01 0 0.0002 0}}
 
 test constraints-results-2 {a garbled value fails} -body {
-    constraints::results [log garbled "result 0 1.8 0 1.8 0\nresult 1 0 1.8 0 1.8o\n"] 2 4
+    constraints::results [log garbled "result 0 1.8 0 1.8 0 0 0 0 0\nresult 1 0 1.8 0 1.8o 0 0 0 0\n"] 2 4
 } -returnCodes error -match glob -result {*"1.8o" is not a number}
 
 test constraints-results-3 {a missing measurement fails} -body {
-    constraints::results [log short "result 0 1.8 0 1.8 0\nresult 1 0 1.8 0\n"] 2 4
-} -returnCodes error -match glob -result {*cannot read "result 1 0 1.8 0"}
+    constraints::results [log short "result 0 1.8 0 1.8 0 0 0 0 0\nresult 1 0 1.8 0 1.8 0 0 0\n"] 2 4
+} -returnCodes error -match glob -result {*cannot read "result 1 0 1.8 0 1.8 0 0 0"}
 
 test constraints-results-4 {a missing run fails} -body {
-    constraints::results [log missing "result 0 1.8 0 1.8 0\n"] 2 4
+    constraints::results [log missing "result 0 1.8 0 1.8 0 0 0 0 0\n"] 2 4
 } -returnCodes error -match glob -result {*no result for run 1}
 
 test constraints-results-5 {a run reported twice fails} -body {
-    constraints::results [log twice "result 0 1.8 0 1.8 0\nresult 0 1.8 0 1.8 0\nresult 1 0 1.8 0 1.8\n"] 2 4
+    constraints::results [log twice "result 0 1.8 0 1.8 0 0 0 0 0\nresult 0 1.8 0 1.8 0 0 0 0 0\nresult 1 0 1.8 0 1.8 0 0 0 0\n"] 2 4
 } -returnCodes error -match glob -result {*run 0 reported twice}
 
 test constraints-results-6 {an ngspice error line fails} -body {
-    constraints::results [log error "Error: unknown subckt\nresult 0 1.8 0 1.8 0\nresult 1 0 1.8 0 1.8\n"] 2 4
+    constraints::results [log error "Error: unknown subckt\nresult 0 1.8 0 1.8 0 0 0 0 0\nresult 1 0 1.8 0 1.8 0 0 0 0\n"] 2 4
 } -returnCodes error -match glob -result {*ngspice reports 1 error lines*}
 
 test constraints-results-7 {nan fails} -body {
-    constraints::results [log nan "result 0 nan 0 1.8 0\n"] 1 4
+    constraints::results [log nan "result 0 1.8 0 1.8 0 0 nan 0 0\n"] 1 4
 } -returnCodes error -match glob -result {*"nan" is not a number}
+
+test constraints-results-8 {a failed window measurement fails} -body {
+    constraints::results [log window "meas tran high_c failed!\nresult 0 1.8 0 1.8 0 0 0 0 0\n"] 1 4
+} -returnCodes error -match glob -result {*ngspice reports 1 error lines, first: meas tran high_c failed!}
 
 # The whole bench, without simulation
 
@@ -283,6 +324,17 @@ test constraints-bench-1 {every run reported as stored 1 fails all seventeen con
     lassign [bench $good PATH $fakepath NGSPICE_FAULT none] status output
     list $status [figure $output]
 } -result {0 17}
+
+test constraints-bench-11 {runs that reach the rails but still move store nothing, and the rule is printed} -body {
+    lassign [bench $good PATH $fakepath NGSPICE_FAULT moving] status output
+    set verdicts [results $output]
+    list $status [figure $output] [dict get $verdicts {setup BL1 rise 1}] [regexp -line {^setup BL1 rise\s+1\s+\S+\s+moving\s} $output] \
+        [regexp -line {^judged 5 ns after the last edge: stored when every node is within 10% of vdd of its rail and moved less than 1% of vdd over the last 1 ns$} $output]
+} -result {0 17 {not stored at the stated value} 1 1}
+
+test constraints-bench-12 {a negative swing fails the run} -body {
+    bench $good PATH $fakepath NGSPICE_FAULT swing
+} -match glob -result {1 {constraints: run 3: C has a negative swing, -0.01 V}}
 
 test constraints-bench-2 {garbled ngspice output fails the run} -body {
     bench $good PATH $fakepath NGSPICE_FAULT garbled
@@ -323,7 +375,8 @@ test constraints-bench-10 {a missing header setting fails} -body {
 # Simulated on the hand netlist at tt
 
 # Own search for the setup of BL1 writing 1 (slew 500 ps) and 0 (slew 10 ps): straight
-# 20-80% ramps of slew / 0.6, timed at 50%, a 300 ps WL pulse, judged 3 ns after WL falls
+# 20-80% ramps of slew / 0.6, timed at 50%, a 300 ps WL pulse, judged 5 ns after WL falls
+# at the rails and still over the last 1 ns
 proc boundaries {} {
     global header netlist scratch
     set lines [list "* own setup search" ".include $header" ".include $netlist" \
@@ -348,9 +401,11 @@ proc boundaries {} {
             "let stop = start + ramp" \
             "alter @v_bl1\[pwl\] = \[ 0 $low \$&start $low \$&stop $high \]" \
             "alter @v_nbl1\[pwl\] = \[ 0 $high \$&start $high \$&stop $low \]" \
-            "tran 5p 5308.33p" \
+            "tran 5p 7308.33p" \
             "let last = length(time) - 1" \
             "let ok = (abs(v(a)\[last\] - $high) lt 0.18) * (abs(v(b)\[last\] - $low) lt 0.18) * (abs(v(c)\[last\] - $high) lt 0.18) * (abs(v(d)\[last\] - $low) lt 0.18)" \
+            {*}[concat {*}[lmap node {a b c d} {list "meas tran early_$node find v($node) at=6308.33p" \
+                "let ok = ok * (abs(early_$node - v($node)\[last\]) lt 0.018)"}]] \
             "if ok" "let high = setup" "else" "let low = setup" "end" \
             "let count = count + 1" "end" "echo boundary $data \$&high"
     }
@@ -398,6 +453,46 @@ test constraints-sim-2 {a setup 30% too small and a hold so large it holds short
     list $status [figure $output] [dict get $verdicts {setup BL2 fall 0}] [dict get $verdicts {hold nBL1 rise 1}] \
         [dict get $verdicts {setup BL2 rise 1}] [llength [dict keys $verdicts]]
 } -result {0 2 {not stored at the stated value} {still stored when short} ok 18}
+
+# One pulse run writing 1, judged at the bench's time and 2 ns after WL falls, when A is
+# within 10% of its rail (1.78 V) but still rising 0.36 V a ns
+test constraints-sim-3 {a write judged while its nodes still move is not stored, and judged at the bench's time it is} -body {
+    set data [constraints::liberty $good rm_dice $description]
+    set thresholds [dict get $data thresholds]
+    set pulse [lindex [dict get $data constraints] end]
+    set run [dict merge [constraints::run $description $pulse [dict get $pulse value] 1 [dict get $pulse value] $thresholds] \
+        [dict create constraint $pulse index 0 at stated value [dict get $pulse value]]]
+    set result {}
+    foreach {settle window} {5e-9 1e-9 2e-9 1e-9} {
+        set constraints::settle $settle
+        set constraints::window $window
+        set folder [file join $scratch moving_$settle]
+        file mkdir $folder
+        set deck [file join $folder deck.sp]
+        set channel [open $deck w]
+        puts -nonewline $channel [constraints::deck rm_dice $description [dict get $data loads] [list $run] 1.8 $thresholds $header $netlist]
+        close $channel
+        set channel [open [file join $folder .spiceinit] w]
+        puts -nonewline $channel [char::deck::spiceinit]
+        close $channel
+        exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"
+        set values [dict get [constraints::results [file join $folder run.log] 1 4] 0]
+        lappend result [constraints::outcome $description 1 $values 1.8] [expr {[lindex $values 0] > 1.62}]
+    }
+    set result
+} -cleanup {
+    set constraints::settle 5e-9
+    set constraints::window 1e-9
+} -result {stored 1 moving 1}
+
+test constraints-deck-1 {a judging window as long as the settling time fails} -body {
+    set data [constraints::liberty $good rm_dice $description]
+    set runs [constraints::runs $description [dict get $data constraints] [dict get $data thresholds]]
+    set constraints::window $constraints::settle
+    constraints::deck rm_dice $description [dict get $data loads] $runs 1.8 [dict get $data thresholds] $header $netlist
+} -cleanup {
+    set constraints::window 1e-9
+} -returnCodes error -result {the judging window of 5000.0 ps must lie inside the 5000.0 ps after the last edge}
 
 # Kept after a failure, to be read
 if {$tcltest::numTests(Failed) == 0} {
