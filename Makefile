@@ -3,10 +3,10 @@
 SHELL := /bin/bash
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/rugged_match.toml
-CELLS := rm_dice rm_trinv_1
+CELLS := rm_dice rm_trinv_1 rm_group1 rm_group2 rm_nand4_1 rm_nor2_1
 JOBS ?= $(shell nproc)
 
-.PHONY: all layouts extracted views unit check test clean
+.PHONY: all layouts extracted views unit rails check test clean
 .DELETE_ON_ERROR:
 
 all: layouts extracted char
@@ -14,7 +14,7 @@ all: layouts extracted char
 # layouts, GDS and LEF
 layouts: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds build/lef/%.lef: layout/%.tcl layout/paint.tcl tech/tracks.tcl
+build/gds/%.gds build/lef/%.lef: layout/%.tcl layout/paint.tcl layout/dice_half.tcl layout/joint_group.tcl tech/tracks.tcl
 	@test -n "$(PDK_ROOT)" || (echo "PDK_ROOT is not set" >&2; exit 1)
 	@mkdir -p build/log
 	CELL=$* BUILD=build magic -dnull -noconsole -rcfile $(MAGICRC) layout/make.tcl \
@@ -38,6 +38,11 @@ views: all
 unit:
 	tclsh tests/all.tcl
 
+# rails, wells and implant edges of every row cell against the kit's
+rails: $(CELLS:%=build/gds/%.gds)
+	@test -n "$(PYTHON_EXE)" || (echo "PYTHON_EXE is not set" >&2; exit 1)
+	$(PYTHON_EXE) tools/rails.py $^
+
 check:
 	signoff run $(CONFIG)
 
@@ -48,6 +53,7 @@ test:
 	tclsh tests/all.tcl >build/unit.log 2>&1 || status=1; \
 	cat build/unit.log; \
 	$(MAKE) -j$(JOBS) all || status=1; \
+	$(MAKE) rails || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	tclsh tools/unsimulated.tcl build/signoff/rugged_match/report.json rm_dice || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \

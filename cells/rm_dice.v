@@ -28,14 +28,14 @@ module rm_dice (WL, BL1, nBL1, BL2, nBL2, A, B, C, D);
         (BL1 => C) = (0.126986, 0.0866247);
         (posedge WL => (D -: BL1)) = (0.127858, 0.0865855);
         (BL1 => D) = (0.125591, 0.0904094);
-        $width(posedge WL, 0.39375);
-        $setup(BL1, negedge WL, 0.516714);
-        $hold(negedge WL, BL1, 0.226338);
-        $setup(nBL1, negedge WL, 0.516714);
-        $hold(negedge WL, nBL1, 0.226338);
-        $setup(BL2, negedge WL, 0.518367);
-        $hold(negedge WL, BL2, 0.226338);
-        $setup(nBL2, negedge WL, 0.518367);
-        $hold(negedge WL, nBL2, 0.226338);
+        $width(posedge WL, 0.39459);
+        $setup(BL1, negedge WL, 0.516447);
+        $hold(negedge WL, BL1, 0.215519);
+        $setup(nBL1, negedge WL, 0.516447);
+        $hold(negedge WL, nBL1, 0.215519);
+        $setup(BL2, negedge WL, 0.516447);
+        $hold(negedge WL, BL2, 0.215519);
+        $setup(nBL2, negedge WL, 0.516447);
+        $hold(negedge WL, nBL2, 0.215519);
     endspecify
 endmodule

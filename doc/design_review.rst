@@ -6,7 +6,8 @@ worked concrete cases through it. Each finding below comes with the case that
 broke the plan, and the plan was fixed before layout started. A second
 set of cases (S-1 to S-5) came later from another reading of the plan and the
 specification; each was checked with the shortest simulation or arithmetic
-that shows it. Where a part is not built yet, the covering test names the
+that shows it. S-6 and S-7 came from a second simulation of the landed
+rm_dice and from a trial edit of the track table. Where a part is not built yet, the covering test names the
 part that will bring it, and the case stands on signoff/pending until then.
 
 .. list-table::
@@ -46,8 +47,10 @@ part that will bring it, and the case stands on signoff/pending until then.
      - high
      - tech/tracks.tcl owns a tap column in which the strips swap type, and
        paint::implants cuts the strips around each tap column.
-     - signoff drc and abutment on the first tapped cell, rm_group1
-       (part 2)
+     - ``make test``: signoff drc and abutment on rm_group1 and
+       rm_group2, whose tap column sits at the partner-side edge, beside
+       the kit's cells in every flip; ``make rails`` compares that edge
+       with the kit's tapvpwrvgnd_1
    * - DR-4
      - In the routed block the word's only supply metal is the met1 rails
        under a met1 to met4 obstruction, and the macro grid connects met4
@@ -114,8 +117,8 @@ part that will bring it, and the case stands on signoff/pending until then.
        falling WL, each pair characterised late while the other is steady.
        rm_word8 takes the same rule when it is built.
      - trials-1 in the unit tests; the constraints bench (row
-       dice_constraints) at tt and ss; pending row dice:word_bitline for
-       rm_word8
+       dice_constraints) at tt and ss; pending row
+       word:bitline_constraints for rm_word8
    * - S-2
      - Standard-threshold pull-ups cannot meet the leakage row. A 1 um
        pfet_01v8 leaks 280 pA off at tt and 5.1 nA at ss, against 1.5 pA and
@@ -154,3 +157,31 @@ part that will bring it, and the case stands on signoff/pending until then.
        minutes on 8 cores, and table sizes and bench counts are chosen to
        fit before the word's characterisation is built.
      - CI wall time in the README, on 8 cores and on 2 with taskset
+   * - S-6
+     - At ss the hold figures of rm_dice sat on the failure edge. A second
+       simulation at reltol 1e-4 and 0.5 ps found the BL2 hold-fall edge at
+       -10.90 ps against the stated -11.07 ps, and at the stated value the
+       nodes were still between the rails 3 ns after WL fell. Each search
+       had opened its pulse on a cell still recovering from the previous
+       WL fall.
+     - high
+     - Searches start 1.2 ns after the lines settle and run at reltol
+       1e-4; every result is moved out by 0.8 ps, the most that a tenfold
+       tighter solver moved any constraint, before the 2 ps or 2% band. The
+       constraints bench judges 5 ns after the last edge and counts a node
+       still moving by 1% of VDD in the last 1 ns as not stored.
+     - char_solver.test (five ss searches at two solver settings);
+       constraints.test (a still-moving write is not stored); the
+       constraints bench (row dice_constraints) at tt and ss
+   * - S-7
+     - Nothing tied a row cell's rails to the kit's. With the met1 rail
+       half-width in the track table changed from 0.24 to 0.19 um and the
+       views remade, every check and test passed.
+     - high
+     - tools/rails.py reads the kit's inv_1 and tapvpwrvgnd_1 from the
+       kit's GDS and each built row cell, and compares height, site
+       multiple, met1 and li1 rails, n-well band and overhang, and the
+       nsdm, psdm and hvtp edges seen by a neighbour. ``make test`` runs it
+       on every row cell after the build.
+     - rails-71 in the unit tests, which builds rm_trinv_1 from a copy of the track
+       table at 0.19 um and expects the tool to fail; ``make rails``

@@ -65,8 +65,9 @@ proc dice::pad {name cut_x x1 x2 {over 0.08}} {
 }
 
 # Draw one half at origin, mirrored when flip is set; returns local landing
-# points as {name {x y}} for the cell that joins halves
-proc dice::half {at mirrored} {
+# points as {name {x y}} for the cell that joins halves. The WL strip runs to
+# wl_end, by default the half's inner side.
+proc dice::half {at mirrored {wl_end ""}} {
     variable origin
     variable flip
     variable ncontacts
@@ -161,7 +162,10 @@ proc dice::half {at mirrored} {
     rect locali $b_cut [expr {$pcut - 0.08}] [expr {$b_p + $cut / 2}] [expr {$pcut + $cut + 0.08}]
 
     # WL on M across the half, short of the outer side
-    rect locali $tracks::edge_li $M $dice::width [expr {$M + $cut}]
+    if {$wl_end eq ""} {
+        set wl_end $dice::width
+    }
+    rect locali $tracks::edge_li $M $wl_end [expr {$M + $cut}]
 
     # landing centres for mcons, in cell coordinates
     set middle [expr {$cut / 2}]

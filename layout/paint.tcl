@@ -80,28 +80,38 @@ proc paint::rails {width} {
 }
 
 # n-well over the p row, p-well marker under the n row, body labels
-proc paint::wells {width} {
+# A tapped cell ties its bodies to the rails, so it has no body pins
+proc paint::wells {width {body_pins 1}} {
     set over $tracks::nwell_overhang
     rect nwell -$over $tracks::nwell_bottom [expr {$width + $over}] $tracks::nwell_top
     rect pwell 0 0 $width [expr {$tracks::nwell_bottom - 0.3}]
+    if {!$body_pins} {
+        return
+    }
     set top [expr {$tracks::prow_top - 0.1}]
     set bottom [expr {$tracks::nrow_bottom + 0.1}]
     pin VPB nwell 0 [expr {$top - 0.1}] 0.1 $top inout power
     pin VNB pwell 0 $bottom 0.1 [expr {$bottom + 0.1}] inout ground
 }
 
-# Implant strips across the whole width; a tapped cell passes its tap columns
+# Implant strips across the whole width; a tapped cell passes its tap
+# columns. npc is a band {bottom top} across the width, or a list of boxes.
 proc paint::implants {width {threshold standard} {taps {}} {npc {}}} {
     if {$npc eq ""} {
         set npc [list $tracks::npc_bottom $tracks::npc_top]
     }
+    if {[llength [lindex $npc 0]] == 1} {
+        set npc [list [list 0 [lindex $npc 0] $width [lindex $npc 1]]]
+    }
     set nsdm {}
     set psdm {}
+    set pieces {}
     set left 0
     foreach tap [lsort -real $taps] {
         if {$tap > $left} {
             lappend nsdm [list $left $tracks::nsdm_bottom $tap $tracks::nsdm_top]
             lappend psdm [list $left $tracks::psdm_bottom $tap $tracks::psdm_top]
+            lappend pieces [list $left $tap]
         }
         set right [expr {$tap + $tracks::tap_width}]
         foreach span $tracks::tap_nsdm {
@@ -115,10 +125,25 @@ proc paint::implants {width {threshold standard} {taps {}} {npc {}}} {
     if {$left < $width} {
         lappend nsdm [list $left $tracks::nsdm_bottom $width $tracks::nsdm_top]
         lappend psdm [list $left $tracks::psdm_bottom $width $tracks::psdm_top]
+        lappend pieces [list $left $width]
     }
     hint NSDM $nsdm
     hint PSDM $psdm
-    hint NPC [list [list 0 [lindex $npc 0] $width [lindex $npc 1]]]
+
+    # NPC stops at each tap column; HVTP runs on across it, as over the kit's tap cell
+    set npcs {}
+    foreach piece $pieces {
+        lassign $piece x1 x2
+        foreach area $npc {
+            lassign $area left bottom right top
+            set left [expr {max($left, $x1)}]
+            set right [expr {min($right, $x2)}]
+            if {$right > $left} {
+                lappend npcs [list $left $bottom $right $top]
+            }
+        }
+    }
+    hint NPC $npcs
     if {$threshold eq "high"} {
         hint HVTP [list [list 0 $tracks::hvtp_bottom $width $tracks::hvtp_top]]
     }
@@ -186,10 +211,22 @@ proc paint::via1_at {point} {
     square metal2 $point 0.16
 }
 
-# Ports are recorded as painted and labelled in the schematic's order at the end
+# Ports are recorded as painted and labelled in the schematic's order at the
+# end. A second call with the same name adds a shape to that port, so that the
+# LEF's PIN holds all of the net's metal on that layer.
 proc paint::pin {name layer x1 y1 x2 y2 direction {use signal}} {
     variable ports
-    dict set ports $name [list $layer $x1 $y1 $x2 $y2 $direction $use]
+    set shape [list $layer $x1 $y1 $x2 $y2]
+    if {[dict exists $ports $name]} {
+        dict with ports $name {
+            if {$direction ne $class || $use ne $kind} {
+                error "port $name: $direction $use, first given as $class $kind"
+            }
+            lappend shapes $shape
+        }
+    } else {
+        dict set ports $name [dict create class $direction kind $use shapes [list $shape]]
+    }
 }
 
 proc paint::label_ports {order} {
@@ -198,12 +235,14 @@ proc paint::label_ports {order} {
         error "ports drawn: [dict keys $ports]; ports wanted: $order"
     }
     foreach name $order {
-        lassign [dict get $ports $name] layer x1 y1 x2 y2 direction use
-        box values [um $x1] [um $y1] [um $x2] [um $y2]
-        label $name FreeSans 0.1um 0 0 0 c $layer
-        port make
-        port class $direction
-        port use $use
+        foreach shape [dict get $ports $name shapes] {
+            lassign $shape layer x1 y1 x2 y2
+            box values [um $x1] [um $y1] [um $x2] [um $y2]
+            label $name FreeSans 0.1um 0 0 0 c $layer
+            port make
+            port class [dict get $ports $name class]
+            port use [dict get $ports $name kind]
+        }
     }
     set ports [dict create]
 }
@@ -243,4 +282,13 @@ proc paint::write {cell folder} {
     gds write [file join $folder gds $cell.gds]
     lef write [file join $folder lef $cell.lef] -hide
     return $errors
+}
+
+# Vertical met1 pin across the pin band, 0.29 wide so that a via1 lands on
+# it without a patch. The caller places its mcons.
+proc paint::pin_strip {name x direction} {
+    set left [expr {$x - 0.145}]
+    set right [expr {$x + 0.145}]
+    rect metal1 $left $tracks::met1_pin_bottom $right $tracks::met1_pin_top
+    pin $name metal1 $left $tracks::met1_pin_bottom $right $tracks::met1_pin_top $direction
 }

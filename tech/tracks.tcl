@@ -56,7 +56,10 @@ namespace eval tracks {
     # device sizes (width), every length gate_length
     variable sizes [dict create \
         rm_trinv_1 {n 0.42 p 0.75} \
-        rm_dice {n 0.42 p 0.42}]
+        rm_dice {n 0.42 p 0.42} \
+        rm_group {n 0.42 p 0.75} \
+        rm_nand4_1 {n 0.65 p 0.42} rm_nor2_1 {n 0.65 p 1.0} \
+    ]
 
     # Leaf pins on met1: x of each pin strip centre and the strip's y
     # extent. Leaves use no met2 or above, but for rm_dice, whose B link
@@ -65,11 +68,33 @@ namespace eval tracks {
     variable met1_pin_top 2.12
     variable pins [dict create \
         rm_trinv_1 {A 0.23 EN 1.0 ENB 1.48 Z 1.875} \
-        rm_dice {WL 1.1}]
+        rm_dice {WL 1.1} \
+        rm_group {WL 1.1 IN 3.315 SHARED 3.995 Y 4.415} \
+        rm_nand4_1 {A 0.23 B 0.69 Y 1.15 C 1.61 D 2.07} rm_nor2_1 {A 0.23 B 0.69 Y 1.15} \
+    ]
 
     # met1 pin pads of the storage leaves: bit lines over the n row, storage
     # nodes under the VPWR rail; x comes from the contacts below them
     variable pad_bands [dict create bitline {0.38 0.67} node {2.045 2.335}]
+
+    # Joint groups, one slice each. rm_group1 is drawn with its storage half
+    # at the left and its partner group to the right; rm_group2 is the
+    # mirror image, and the rm_group entries above are in rm_group1's frame.
+    # Left to right: storage half, XNOR half, tap column. The pins run BL,
+    # WL, the half's D/B landing, nBL, IN, SHARED (B in rm_group1, D in
+    # rm_group2), Y, so that no via2 landing sees more than five met2 runs.
+    variable slice_sites 11
+    variable group_xnor 3.115
+    variable group_tap 4.60
+    # own node's drop from the storage half into the XNOR half
+    variable group_own_drop 2.81
+    # pad level under 0.75 um pull-ups: cut top 0.235 below the p row (licon.9)
+    variable group_upper_pad 1.33
+    # NPC over the storage half's three pad levels, then short of the XNOR
+    # half's p contacts (licon.4a)
+    variable group_npc {{0 0.745 3.0 1.93} {3.0 0.745 5.06 1.70}}
+    # met1 run of the shared node, under the VPWR rail
+    variable group_shared_run {2.00 2.23}
 
     # met2 to met4 for the word; the leaves leave these free
     variable met2_tracks {0.17 0.51 0.85 1.19 1.53 1.87 2.21 2.55}

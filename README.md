@@ -11,13 +11,17 @@ them with the kit's cells.
 ## Set-up on a fresh machine
 
 The machine needs the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, ngspice,
-OpenSTA (`sta`), Yosys, Icarus Verilog and KLayout on the PATH, and the
-sign-off command `signoff`. `.ci/run` installs the Debian packages the
+OpenSTA (`sta`), Yosys, Icarus Verilog and KLayout on the PATH, a Python with
+KLayout's module in `$PYTHON_EXE`, and the sign-off command `signoff`. `.ci/run` installs the Debian packages the
 project uses (make, tcl8.6, tcllib, rsync, patch) and stops with a message
 when one of the tools above is missing.
 
     make          # every cell: layout, GDS, LEF, extraction, Liberty at tt and ss, Verilog
     make test     # unit tests, the whole build, and a whole sign-off run
+
+`make test` also runs `make rails`, which compares the rails, wells and
+implant edges of every row cell with the kit's inv_1 and tapvpwrvgnd_1,
+read from the kit's GDS.
 
 `signoff` is the project's sign-off. `make test` runs
 `signoff run signoff/rugged_match.toml` on what it has just built, and the
@@ -31,13 +35,14 @@ committed views with the rebuilt ones.
 
 ## Cells
 
-| Cell | Function | Status |
-|---|---|---|
-| rm_trinv_1 | Z = !A, three-state when EN = 0; EN and ENB complementary | laid out, characterised at tt and ss |
-| rm_dice | 12-device STG DICE latch: A and C follow BL1 while WL = 1, B and D its complement | laid out, characterised at tt and ss |
-| rm_group1, rm_group2 | joint groups: DICE half, write devices, XNOR half, taps | planned |
-| rm_nand4_1, rm_nor2_1 | match combine | planned |
-| rm_word8 | 8-bit interleaved compare word | planned |
+| Cell | Function | Sites | Status |
+|---|---|---|---|
+| rm_trinv_1 | Z = !A, three-state when EN = 0; EN and ENB complementary | 5 | laid out, characterised at tt and ss |
+| rm_dice | 12-device STG DICE latch: A and C follow BL1 while WL = 1, B and D its complement | 14 | laid out, characterised at tt and ss |
+| rm_group1, rm_group2 | joint groups: DICE half, write devices, XNOR half, tap column | 11 | laid out; pins and capacitance at tt and ss; the joint bench stands in for logic |
+| rm_nand4_1 | Y = !(A&B&C&D), match combine | 5 | laid out, characterised at tt and ss |
+| rm_nor2_1 | Y = !(A\|B), match combine | 4 | laid out, characterised at tt and ss |
+| rm_word8 | 8-bit interleaved compare word | | planned |
 
 rm_trinv_1 is five sites wide (2.30 um). Its pull-down stack is two
 nfet_01v8 of 0.42 um and its pull-up stack two pfet_01v8_hvt of 0.75 um,
@@ -57,11 +62,90 @@ row cell with met2, which its LEF obstructs. The four bit lines of a bit
 always move together. Its Liberty is a latch on WL with data BL1, and every
 bit line has its own setup and hold against the falling WL, characterised
 with that line's pair late while the other pair is steady, at the worst of
-three loadings up to max_capacitance (8 fF) on A to D. The stated shortest
-WL pulse is the searched one widened by 5%, and setup and hold are
-characterised at that pulse and stated 2 ps or 2% past the last passing
-search point. The constraints bench checks each of them at one point at tt
-and ss: the cell must store at the stated value and fail 30% short of it.
+three loadings up to max_capacitance (8 fF) on A to D.
+
+A write is judged 5 ns after its last edge. It has stored when every node
+is within 10% of VDD of its rail and has moved less than 1% of VDD over the
+last 1 ns, so a write still hanging between the rails counts as lost. Each
+search opens its WL pulse 1.2 ns after the lines take their levels, because
+the kick of the previous WL fall takes about 1 ns to die away at ss with
+8 fF on the nodes. The searches run with gear, reltol 1e-4 and a 20 ps
+largest step. Ten times smaller reltol with a four times smaller step moved
+no constraint by more than 0.66 ps over the whole table, so every search
+result is first moved out by 0.8 ps (char_solver.test holds five of the
+searches to that). The stated shortest WL pulse is the searched one plus
+0.8 ps, widened by 5%, and setup and hold are characterised at that pulse
+and stated 0.8 ps plus 2 ps or 2% past the last passing search point. The
+constraints bench judges the same way with the same solver and checks each
+constraint at one point at tt and ss: the cell must store at the stated
+value and fail 30% short of it.
+
+### Joint groups
+
+rm_group1 holds PA NA PB ND WA WD and the XNOR half on IN1, which drives
+Y = !IN1 while the bit stores 0. rm_group2 holds PC NC PD NB WC WB and the
+XNOR half on IN2, which drives Y = !IN2 while the bit stores 1. Two groups
+make one comparison element when B, D and Y are joined, and a word joins
+them across a slice of another bit. The storage half is the same drawing as
+either half of rm_dice and sits at the edge away from the partner group.
+The XNOR half (n 0.42 um, p 0.75 um pfet_01v8_hvt, as rm_trinv_1) and a tap
+column follow it towards the partner. rm_group2 is the mirror image of
+rm_group1, but its XNOR half takes its own node on the n-channel enable.
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| WL | in | write enable |
+| BL1, nBL1 (BL2, nBL2) | in | write data over this group, true and complement |
+| IN1 (IN2) | in | search key |
+| B, D | inout | storage nodes shared with the partner group |
+| Y | out, three-state | match node, shared with the partner group |
+| VPWR, VGND | supply | rails; the bodies are tied by the group's own taps |
+
+Left to right in rm_group1 the pins run BL1, WL, D, nBL1, IN1, B, Y, so that
+the word's via2 landings for BL, nBL, IN and WL see at most five met2 runs
+(DR-5). The track table holds their positions once, in rm_group1's frame.
+
+A group is 11 sites (5.06 um), one more than the plan's 10-site slice. The
+storage half alone is 7 sites, and the XNOR half and the 0.46 um tap column
+with its 0.125 um implant clearances need the other four. A trial at 10 sites
+split the tap column into a well tap in the empty corner of the p row and a
+substrate tap between the halves, and Magic's rules failed where the
+substrate tap meets the storage half's PA pad (poly.5, licon.9, licon.14,
+and an li short to D). The slice pitch in the track table is therefore
+11 sites. With it, the word's cells come to 16 x 13.76 + 2 x 6.26 + 5.00 =
+237.7 um2, 0.73 of the 326.6 um2 of synthesised cells in the reference,
+before the word's own spacing or wiring.
+
+The joint bench (benches/joint.sp, judged by benches/joint.tcl) puts one
+extracted rm_group1 and one rm_group2 together with one rm_nand4_1 input
+and 1.9 fF of met2 run on Y, B and D. At tt and ss it writes 1 over 0 and 0
+over 1, with both bit-line pairs early and with either pair 1 ns late in a
+2 ns WL pulse, reads every storage node while WL is still high and 2 ns
+after it falls, and reads Y for all four key codes in both stored states.
+Every level must lie within 10% of vdd of its rail. The bench also times
+the stage against the kit's sky130_fd_sc_hd__xnor2_1 driving one
+sky130_fd_sc_hd__nand4_1 input, both extracted, in the same deck. Figures
+from the sign-off run of this landing (`signoff run`, spec, bench joint):
+
+| Figure | tt ours | tt kit | ss ours | ss kit |
+|---|---|---|---|---|
+| write and match failures | 0 | | 0 | |
+| key to Y rise, ps | 224.3 | 181.2 | 301.0 | 235.0 |
+| key to Y fall, ps | 116.8 | 153.8 | 197.0 | 210.0 |
+| energy of one key edge, fJ | 20.44 | 23.71 | 16.31 | 19.06 |
+
+Delays are the slower stored state, 50% to 50%, with a 0.12 ns key slew
+(20% to 80%). Our Y rises through two 0.75 um pfet_01v8_hvt in series, and
+that edge is 1.24 times the kit's stage at tt and 1.28 times at ss. The
+p-channel width is the largest at which the two enable pads still fit one
+above the other in the band, so a faster rise needs a folded or wider
+XNOR half. That weighs on the word's delay_ratio row.
+
+rm_nand4_1 (n 0.65 um, p 0.42 um) and rm_nor2_1 (n 0.65 um, p 1.0 um) are
+drawn with the widest single finger that the rows allow, narrower than the
+trial's 0.84 and 1.26 um. Their pins are met1 strips over the pin band,
+A B Y C D in the NAND4, so that the word's match runs reach it from both
+sides and its output climbs where no run passes.
 
 ## Folders
 
@@ -74,6 +158,7 @@ and ss: the cell must store at the stated value and fail 30% short of it.
 | benches/ | sign-off benches |
 | lef/, lib/ | committed LEF and Liberty |
 | signoff/ | configuration, the locked limits copy, pending |
+| tools/ | the rails check and the arc-note check |
 | tests/ | unit tests; tests/cases holds their inputs |
 | doc/ | design review |
 
