@@ -25,14 +25,14 @@ proc spill {path text} {
     close $channel
 }
 
-# A run folder holding good.log with lines replaced; a line given as "" is dropped
+# A run folder holding good_run.txt with lines replaced; a line given as "" is dropped
 proc folder {name args} {
     global cases scratch
-    set lines [split [slurp [file join $cases good.log]] \n]
+    set lines [split [slurp [file join $cases good_run.txt]] \n]
     foreach {from to} $args {
         set index [lsearch -regexp $lines "^$from\\s*="]
         if {$index < 0} {
-            error "no line $from in good.log"
+            error "no line $from in good_run.txt"
         }
         if {$to eq ""} {
             set lines [lreplace $lines $index $index]
@@ -80,7 +80,7 @@ proc figure {output name} {
 
 # Judgement of constructed logs
 
-test joint-good-1 {every level on its rail gives no failure and the figures of good.log} -body {
+test joint-good-1 {every level on its rail gives no failure and the figures of good_run.txt} -body {
     lassign [post [folder good]] status output
     list $status [lmap name {failures key_rise_ps key_fall_ps ref_rise_ps ref_fall_ps key_energy_fj ref_energy_fj} {
         figure $output $name
