@@ -174,6 +174,8 @@ fresh clone, once on all cores and once under `taskset -c 0,1`.
 
 | Run | Cores | Wall time |
 |---|---|---|
+| fresh clone of 7701bf3 (groups, NAND4, NOR2, joint bench), `bash .ci/run`, empty HOME | 8 | 2 min 55 s |
+| the same under `taskset -c 0,1` | 2 | 8 min 20 s |
 | fresh clone of ffe518b, `bash .ci/run`, empty HOME | 8 | 1 min 20 s |
 | the same under `taskset -c 0,1` | 2 | 3 min 3 s |
 | fresh clone of 620a9fe (rm_trinv_1 only) | 8 | 12.9 s |
@@ -181,4 +183,5 @@ fresh clone, once on all cores and once under `taskset -c 0,1`.
 
 The budget for characterisation and the sign-off run together is 11 minutes
 on 8 cores, so that CI stays inside 60 minutes on two cores once the word's
-tables and benches exist (S-5 in doc/design_review.rst).
+tables and benches exist (S-5 of the design review). At 15b210f they took
+1 min 55 s (`make -j8 all` from an empty build) and 30 s (`signoff run`).
