@@ -277,6 +277,18 @@ test joint-deck-2 {key_rise_ps agrees with the hand deck within 3%, which key_fa
     list [expr {abs($rise / $delay - 1) < 0.03}] [expr {abs($fall / $delay - 1) < 0.03}]
 } -result {1 0}
 
+test joint-deck-3 {the energy of the q0_rise key edge agrees with the hand deck within 5%, which q0_fall's does not} -body {
+    set output [lindex [post $bench] 1]
+    if {![regexp -line {^energy\s*=\s*(\S+)} [slurp [file join $hand run.log]] -> energy]} {
+        error "no energy in the hand deck's log"
+    }
+    set energy [expr {$energy * 1e15}]
+    if {![regexp -line {^ours:.*q0_rise\s+\S+ ps\s+(\S+) fJ\s+q0_fall\s+\S+ ps\s+(\S+) fJ} $output -> rise fall]} {
+        error "no edge energies in the bench's output"
+    }
+    list [expr {abs($rise / $energy - 1) < 0.05}] [expr {abs($fall / $energy - 1) < 0.05}]
+} -result {1 0}
+
 # Kept after a failure, to be read
 if {$tcltest::numTests(Failed) == 0} {
     file delete -force $scratch
