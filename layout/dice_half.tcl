@@ -79,10 +79,7 @@ proc dice::half {at mirrored {wl_end ""}} {
 
     set cut $paint::cut
     set half_gate [expr {$tracks::gate_length / 2}]
-    set nbottom $tracks::nrow_bottom
-    set ntop [expr {$nbottom + [tracks::size rm_dice n]}]
-    set ptop $tracks::prow_top
-    set pbottom [expr {$ptop - [tracks::size rm_dice p]}]
+    lassign [tracks::rows rm_dice] nbottom ntop pbottom ptop
     set cap 0.13
     set L [level L]
     set M [level M]

@@ -23,25 +23,14 @@ proc group::place {x1 y1 x2 y2} {
 }
 
 proc group::mcon {x y} {
-    set half [expr {$paint::cut / 2}]
-    dice::rect viali [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    paint::mcon_at [list [dice::x $x] $y]
 }
 
-# Contact column of a diffusion row, li over it along y
+# Contact column of a diffusion row centred on x; returns the y extent of its li
 proc group::contacts {type x y1 y2} {
-    set contact [dict get {ndiff ndiffc pdiff pdiffc} $type]
-    set cut $paint::cut
-    set count [expr {int(floor(($y2 - $y1 - 0.12 + $paint::cut_space) / ($cut + $paint::cut_space) + 1e-9))}]
-    set used [expr {$count * $cut + ($count - 1) * $paint::cut_space}]
-    set y [expr {round(($y1 + ($y2 - $y1 - $used) / 2.0) * 200) / 200.0}]
-    set first $y
-    set left [expr {$x - $cut / 2}]
-    for {set index 0} {$index < $count} {incr index} {
-        dice::rect $contact $left $y [expr {$left + $cut}] [expr {$y + $cut}]
-        set y [expr {$y + $cut + $paint::cut_space}]
-    }
-    set last [expr {$y - $paint::cut_space}]
-    dice::rect locali $left [expr {$first - 0.08}] [expr {$left + $cut}] [expr {$last + 0.08}]
+    set half [expr {$paint::cut / 2}]
+    set left [lindex [place [expr {$x - $half}] 0 [expr {$x + $half}] 0] 0]
+    lassign [paint::diffusion_contacts $type $left $y1 $y2] - first - last
     return [list [expr {$first - 0.08}] [expr {$last + 0.08}]]
 }
 
@@ -68,10 +57,7 @@ proc group::draw {cell names} {
     set half [dice::half $at $mirrored 2.3]
 
     # XNOR half: supply contact, key gate, enable gate, Y contact
-    set nbottom $tracks::nrow_bottom
-    set ntop [expr {$nbottom + [tracks::size rm_group n]}]
-    set ptop $tracks::prow_top
-    set pbottom [expr {$ptop - [tracks::size rm_group p]}]
+    lassign [tracks::rows rm_group] nbottom ntop pbottom ptop
     set left $tracks::group_xnor
     set supply [expr {$left + 0.145}]
     set key [expr {$supply + 0.215}]

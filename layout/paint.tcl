@@ -247,13 +247,19 @@ proc paint::label_ports {order} {
     set ports [dict create]
 }
 
-# Vertical met1 pin strip centred on x, with its mcon at y
+# Vertical met1 pin across the pin band, centred on x. The default 0.29 um
+# takes a via1 without a patch; rm_trinv_1's narrower strips predate it.
+proc paint::pin_strip {name x direction {half 0.145}} {
+    set left [expr {$x - $half}]
+    set right [expr {$x + $half}]
+    rect metal1 $left $tracks::met1_pin_bottom $right $tracks::met1_pin_top
+    pin $name metal1 $left $tracks::met1_pin_bottom $right $tracks::met1_pin_top $direction
+}
+
+# The same, 0.23 um wide, with its mcon at y
 proc paint::met1_pin {name x y direction} {
-    set half [expr {$paint::cut / 2 + 0.03}]
-    set cut_left [expr {$x - $paint::cut / 2}]
-    mcon $cut_left $y
-    rect metal1 [expr {$x - $half}] $tracks::met1_pin_bottom [expr {$x + $half}] $tracks::met1_pin_top
-    pin $name metal1 [expr {$x - $half}] $tracks::met1_pin_bottom [expr {$x + $half}] $tracks::met1_pin_top $direction
+    mcon [expr {$x - $paint::cut / 2}] $y
+    pin_strip $name $x $direction [expr {$paint::cut / 2 + 0.03}]
 }
 
 # Well and substrate taps in a tap column at x
@@ -282,13 +288,4 @@ proc paint::write {cell folder} {
     gds write [file join $folder gds $cell.gds]
     lef write [file join $folder lef $cell.lef] -hide
     return $errors
-}
-
-# Vertical met1 pin across the pin band, 0.29 wide so that a via1 lands on
-# it without a patch. The caller places its mcons.
-proc paint::pin_strip {name x direction} {
-    set left [expr {$x - 0.145}]
-    set right [expr {$x + 0.145}]
-    rect metal1 $left $tracks::met1_pin_bottom $right $tracks::met1_pin_top
-    pin $name metal1 $left $tracks::met1_pin_bottom $right $tracks::met1_pin_top $direction
 }

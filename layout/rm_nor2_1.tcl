@@ -4,18 +4,12 @@ source [file join [file dirname [info script]] paint.tcl]
 
 set cell rm_nor2_1
 set width [expr {4 * $tracks::site_width}]
-set nwidth [tracks::size $cell n]
-set pwidth [tracks::size $cell p]
 set length $tracks::gate_length
 set cut $paint::cut
 
 paint::frame $cell $width
 
-# rows
-set nbottom $tracks::nrow_bottom
-set ntop [expr {$nbottom + $nwidth}]
-set ptop $tracks::prow_top
-set pbottom [expr {$ptop - $pwidth}]
+lassign [tracks::rows $cell] nbottom ntop pbottom ptop
 
 # Gate columns and contacts, left edges. The rows stand at the right, and
 # the A pad sits at the left under the A pin.

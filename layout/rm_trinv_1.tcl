@@ -8,17 +8,11 @@ source [file join [file dirname [info script]] paint.tcl]
 
 set cell rm_trinv_1
 set width [expr {5 * $tracks::site_width}]
-set nwidth [tracks::size $cell n]
-set pwidth [tracks::size $cell p]
 set length $tracks::gate_length
 
 paint::frame $cell $width
 
-# rows
-set nbottom $tracks::nrow_bottom
-set ntop [expr {$nbottom + $nwidth}]
-set ptop $tracks::prow_top
-set pbottom [expr {$ptop - $pwidth}]
+lassign [tracks::rows $cell] nbottom ntop pbottom ptop
 
 set left 0.22
 set source_cut 0.28

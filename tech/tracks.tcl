@@ -114,6 +114,13 @@ proc tracks::size {cell type} {
     return [dict get $sizes $cell $type]
 }
 
+# Device rows of a cell's sizes: n bottom and top, p bottom and top
+proc tracks::rows {cell} {
+    variable nrow_bottom
+    variable prow_top
+    return [list $nrow_bottom [expr {$nrow_bottom + [size $cell n]}] [expr {$prow_top - [size $cell p]}] $prow_top]
+}
+
 proc tracks::band {name} {
     variable pad_bands
     return [dict get $pad_bands $name]
