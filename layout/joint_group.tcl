@@ -34,21 +34,41 @@ proc group::contacts {type x y1 y2} {
     return [list [expr {$first - 0.08}] [expr {$last + 0.08}]]
 }
 
-# Poly pad with its cut at licon bottom y, cut from x1; li covers it along x
-proc group::pad {x1 y poly_left poly_right} {
+# Gate pad at the L level: poly from x1 to x2, cut from cut_x, li along
+# x or y. Returns the li box.
+proc group::pad {x1 x2 cut_x cover} {
     set cut $paint::cut
-    dice::rect poly $poly_left [expr {$y - 0.05}] $poly_right [expr {$y + $cut + 0.05}]
-    dice::rect polycont $x1 $y [expr {$x1 + $cut}] [expr {$y + $cut}]
-    dice::rect locali [expr {$x1 - 0.08}] $y [expr {$x1 + $cut + 0.08}] [expr {$y + $cut}]
+    set level [dice::level L]
+    dice::rect poly $x1 [expr {$level - 0.08}] $x2 [expr {$level + $cut + 0.08}]
+    dice::rect polycont $cut_x $level [expr {$cut_x + $cut}] [expr {$level + $cut}]
+    if {$cover eq "x"} {
+        set box [list [expr {$cut_x - 0.08}] $level [expr {$cut_x + $cut + 0.08}] [expr {$level + $cut}]]
+    } else {
+        set box [list $cut_x [expr {$level - 0.08}] [expr {$cut_x + $cut}] [expr {$level + $cut + 0.08}]]
+    }
+    dice::rect locali {*}$box
+    return $box
+}
+
+# Widths the XNOR half is drawn for: its pads leave exactly the pad level
+# between rows that these widths leave
+proc group::check_sizes {} {
+    foreach {type width} {n 0.42 p 1.0} {
+        if {abs([tracks::size rm_group $type] - $width) > 1e-9} {
+            error "rm_group: the XNOR half is drawn for $type $width um, not [tracks::size rm_group $type] um"
+        }
+    }
 }
 
 # names: own, shared, landing, bl, nbl, key and the enable that takes the own node
 proc group::draw {cell names} {
     variable width
+    check_sizes
     set mirrored [expr {[dict get $names own_enable] eq "n"}]
     set cut $paint::cut
     set half_cut [expr {$cut / 2}]
     set length $tracks::gate_length
+    set half_gate [expr {$length / 2}]
     set cap 0.13
     paint::frame $cell $width
 
@@ -56,97 +76,117 @@ proc group::draw {cell names} {
     set at [expr {$mirrored ? $width - $dice::width : 0}]
     set half [dice::half $at $mirrored 2.3]
 
-    # XNOR half: supply contact, key gate, enable gate, Y contact
+    # XNOR half columns: n enable, key, p enable, each contact beside its gate
     lassign [tracks::rows rm_group] nbottom ntop pbottom ptop
-    set left $tracks::group_xnor
-    set supply [expr {$left + 0.145}]
-    set key [expr {$supply + 0.215}]
-    set enable [expr {$key + 0.36}]
-    set output [expr {$enable + 0.215}]
-    set right [expr {$output + 0.145}]
+    set key $tracks::group_key
+    set step $tracks::group_contact
+    set n_enable [expr {$key + [dict get $tracks::group_enable n]}]
+    set p_enable [expr {$key + [dict get $tracks::group_enable p]}]
+    set ground [expr {$n_enable - $step}]
+    set n_output [expr {$key + $step}]
+    set p_output [expr {$key - $step}]
+    set power [expr {$p_enable + $step}]
 
-    dice::rect ndiff $left $nbottom $right $ntop
-    dice::rect pdiff $left $pbottom $right $ptop
-    set ground_top [lindex [contacts ndiff $supply $nbottom $ntop] 1]
-    set power_bottom [lindex [contacts pdiff $supply $pbottom $ptop] 0]
-    contacts ndiff $output $nbottom $ntop
-    contacts pdiff $output $pbottom $ptop
+    # n row: VGND, enable, key, Y; p row a column to the right: Y, key, enable, VPWR
+    dice::rect ndiff [expr {$ground - 0.145}] $nbottom [expr {$n_output + 0.145}] $ntop
+    dice::rect pdiff [expr {$p_output - 0.145}] $pbottom [expr {$power + 0.145}] $ptop
+    set ground_top [lindex [contacts ndiff $ground $nbottom $ntop] 1]
+    lassign [contacts ndiff $n_output $nbottom $ntop] n_output_bottom n_output_top
+    set contacts_bottom $tracks::group_p_contacts
+    set power_bottom [lindex [contacts pdiff $power $contacts_bottom $ptop] 0]
+    lassign [contacts pdiff $p_output $contacts_bottom $ptop] p_output_bottom p_output_top
+    dice::rect locali [expr {$ground - $half_cut}] 0 [expr {$ground + $half_cut}] $ground_top
+    dice::rect locali [expr {$power - $half_cut}] $power_bottom [expr {$power + $half_cut}] $tracks::row_height
 
-    # supplies to the rails
-    dice::rect locali [expr {$supply - $half_cut}] 0 [expr {$supply + $half_cut}] $ground_top
-    dice::rect locali [expr {$supply - $half_cut}] $power_bottom [expr {$supply + $half_cut}] $tracks::row_height
-
-    # gates: the key column crosses the band, the two enables meet in it
-    set lower [dice::level L]
-    set upper $tracks::group_upper_pad
-    set half_gate [expr {$length / 2}]
+    # gates: the key crosses the band, each enable ends in its pad
+    set level [dice::level L]
+    set pad_bottom [expr {$level - 0.08}]
     dice::rect poly [expr {$key - $half_gate}] [expr {$nbottom - $cap}] [expr {$key + $half_gate}] [expr {$ptop + $cap}]
-    dice::rect poly [expr {$enable - $half_gate}] [expr {$nbottom - $cap}] [expr {$enable + $half_gate}] [expr {$lower + $cut + 0.05}]
-    dice::rect poly [expr {$enable - $half_gate}] [expr {$upper - 0.05}] [expr {$enable + $half_gate}] [expr {$ptop + $cap}]
-    foreach gate [list $key $enable] {
+    dice::rect poly [expr {$n_enable - $half_gate}] [expr {$nbottom - $cap}] [expr {$n_enable + $half_gate}] $pad_bottom
+    dice::rect poly [expr {$p_enable - $half_gate}] $pad_bottom [expr {$p_enable + $half_gate}] [expr {$ptop + $cap}]
+    foreach gate [list $key $p_enable] {
         dice::rect pmoshvt [expr {$gate - $half_gate}] $pbottom [expr {$gate + $half_gate}] $ptop
     }
 
-    # pads: the key left of its column, the enables right of theirs; the
-    # key pad sits on the level that the own node's li does not cross
-    set key_cut [expr {$key - $half_gate - $cut}]
-    set key_level [expr {$mirrored ? $upper : $lower}]
-    pad $key_cut $key_level [expr {$key_cut - 0.08}] [expr {$key + $half_gate}]
-    set enable_cut [expr {$enable + $half_gate}]
-    foreach level [list $lower $upper] {
-        pad $enable_cut $level [expr {$enable - $half_gate}] [expr {$enable_cut + $cut + 0.08}]
-    }
+    # Pads on the L level. The key and p-enable cuts sit off their columns,
+    # away from each other, so that the li of group 2's Y can climb between them.
+    set offset $tracks::group_pad_offset
+    set n_pad [pad [expr {$n_enable - 0.135}] [expr {$n_enable + 0.135}] [expr {$n_enable - $half_cut}] x]
+    set key_cut [expr {$key - $offset - $half_cut}]
+    set key_pad [pad [expr {$key_cut - 0.05}] [expr {$key + $half_gate}] $key_cut y]
+    set p_cut [expr {$p_enable + $offset - $half_cut}]
+    set p_pad [pad [expr {$p_enable - $half_gate}] [expr {$p_cut + $cut + 0.05}] $p_cut y]
 
-    # Y: both drains to a strip beside them
-    set strip [expr {$enable_cut + $cut + 0.08 + 0.17}]
-    set strip_right [expr {$strip + $cut}]
-    set n_middle [expr {($nbottom + $ntop) / 2}]
-    dice::rect locali [expr {$output - $half_cut}] [expr {$n_middle - $half_cut}] $strip_right [expr {$n_middle + $half_cut}]
-    set p_join 2.0
-    dice::rect locali [expr {$output - $half_cut}] $p_join $strip_right [expr {$p_join + $cut}]
-    dice::rect locali $strip [expr {$n_middle - $half_cut}] $strip_right [expr {$p_join + $cut}]
-
-    # own node: the half's U strip out to the drop, down to its enable pad
+    # storage half's own node: U strip out to the drop
     set drop $tracks::group_own_drop
     set drop_right [expr {$drop + $cut}]
     set U [dice::level U]
     lassign [dict get $half own] own_x own_y
     set own_inner [expr {$mirrored ? $width - $own_x : $own_x}]
     dice::rect locali [expr {$own_inner - $half_cut}] $U $drop_right [expr {$U + $cut}]
-    set target [expr {$mirrored ? $lower : $upper}]
-    dice::rect locali $drop $target $drop_right [expr {$U + $cut}]
-    dice::rect locali $drop $target [expr {$enable_cut + $cut + 0.08}] [expr {$target + $cut}]
-    set own_label [place $drop $target $drop_right [expr {$target + $cut}]]
-    set pin_half [expr {$half_cut + 0.03}]
-
-    # shared node: U landing up to the run, across, down to the other pad
     lassign $tracks::group_shared_run run_bottom run_top
-    lassign [dict get $half shared_b] shared_x shared_y
-    set shared_inner [expr {$mirrored ? $width - $shared_x : $shared_x}]
+    set pin_half [expr {$half_cut + 0.03}]
+    if {$mirrored} {
+        # own node down the drop to its n enable pad
+        dice::rect locali $drop $level $drop_right [expr {$U + $cut}]
+        dice::rect locali $drop $level [lindex $n_pad 2] [expr {$level + $cut}]
+        set own_label [place $drop $level $drop_right [expr {$level + $cut}]]
+        set shared_x [expr {$p_cut + $half_cut}]
+
+        # Y: n drain up to a track, across the key, up the p drain
+        lassign $tracks::group_own_track track_bottom track_top
+        dice::rect locali [expr {$n_output - $half_cut}] $n_output_bottom [expr {$n_output + $half_cut}] $track_top
+        dice::rect locali [expr {$p_output - $half_cut}] $track_bottom [expr {$n_output + $half_cut}] $track_top
+        dice::rect locali [expr {$p_output - $half_cut}] $track_bottom [expr {$p_output + $half_cut}] $p_output_top
+        set y_x [tracks::pin_x $cell Y]
+        set y_middle [expr {$track_top + $half_cut}]
+        mcon $y_x $y_middle
+        set y_boxes [list [place [expr {$y_x - $pin_half}] [expr {$y_middle - $half_cut - 0.06}] \
+            [expr {$y_x + $pin_half}] [expr {$run_bottom - 0.14}]]]
+    } else {
+        # own node down the drop to a track over the pads, across to the p enable
+        lassign $tracks::group_own_track track_bottom track_top
+        dice::rect locali $drop $track_bottom $drop_right [expr {$U + $cut}]
+        dice::rect locali $drop $track_bottom [lindex $p_pad 2] $track_top
+        dice::rect locali [lindex $p_pad 0] [lindex $p_pad 1] [lindex $p_pad 2] $track_top
+        set own_label [place $drop $track_bottom $drop_right $track_top]
+        set shared_x $n_enable
+
+        # Y: the n drain's li reaches out to an mcon, and met1 climbs to the p
+        # drain. Pin boxes only abut, since Magic drops a label that overlaps another.
+        lassign $tracks::group_output_met1 low_bottom top_bottom top_top
+        set y_x [tracks::pin_x $cell Y]
+        dice::rect locali [expr {$n_output - $half_cut}] $n_output_bottom [expr {$y_x + $half_cut}] $n_output_top
+        set low_middle [expr {$low_bottom + 0.03 + $half_cut}]
+        mcon $y_x $low_middle
+        set top_middle [expr {($top_bottom + $top_top) / 2}]
+        mcon $p_output $top_middle
+        set y_boxes [list \
+            [place [expr {$y_x - 0.145}] $low_bottom [expr {$y_x + 0.145}] $top_top] \
+            [place [expr {$p_output - $half_cut - 0.06}] $top_bottom [expr {$y_x - 0.145}] $top_top]]
+    }
+
+    # shared node: U landing up to the run, across, down to its enable pad
+    lassign [dict get $half shared_b] shared_half_x shared_y
+    set shared_inner [expr {$mirrored ? $width - $shared_half_x : $shared_half_x}]
     mcon $shared_inner $shared_y
     dice::rect metal1 [expr {$shared_inner - 0.16}] [expr {$shared_y - 0.16}] [expr {$shared_inner + 0.16}] $run_top
-    set shared_pin [tracks::pin_x rm_group SHARED]
-    set run_box [place [expr {$shared_inner - 0.16}] $run_bottom [expr {$shared_pin - $pin_half}] $run_top]
+    set run_box [place [expr {$shared_inner - 0.16}] $run_bottom [expr {$shared_x - $pin_half}] $run_top]
     paint::rect metal1 {*}$run_box
     set landing_box [place [expr {$shared_inner - 0.16}] [expr {$shared_y - 0.16}] [expr {$shared_inner + 0.16}] $run_bottom]
-    set other [expr {$mirrored ? $upper : $lower}]
-    set other_middle [expr {$other + $half_cut}]
-    mcon $shared_pin $other_middle
-    set shared_box [place [expr {$shared_pin - $pin_half}] [expr {$other_middle - $half_cut - 0.06}] [expr {$shared_pin + $pin_half}] $run_top]
+    mcon $shared_x [expr {$level + $half_cut}]
+    set shared_box [place [expr {$shared_x - $pin_half}] [expr {$level - 0.06}] [expr {$shared_x + $pin_half}] $run_top]
     paint::rect metal1 {*}$shared_box
 
-    # key pin over its pad
-    set key_x [tracks::pin_x rm_group IN]
-    set key_middle [expr {$key_level + $half_cut}]
-    mcon $key_x $key_middle
-    set key_box [place [expr {$key_x - $pin_half}] $tracks::met1_pin_bottom [expr {$key_x + $pin_half}] [expr {$run_bottom - 0.14}]]
+    # key pin over its pad, below group 2's Y pad
+    set key_x [tracks::pin_x $cell IN]
+    mcon $key_x [expr {$level + $half_cut}]
+    set key_box [place [expr {$key_x - $pin_half}] $tracks::met1_pin_bottom [expr {$key_x + $pin_half}] [expr {$level + $cut + 0.06 + 0.125}]]
     paint::rect metal1 {*}$key_box
 
-    # Y pin over the strip
-    set y_x [tracks::pin_x rm_group Y]
-    mcon $y_x [dice::level M]
-    set y_box [place [expr {$y_x - $pin_half}] $tracks::met1_pin_bottom [expr {$y_x + $pin_half}] $tracks::met1_pin_top]
-    paint::rect metal1 {*}$y_box
+    foreach box $y_boxes {
+        paint::rect metal1 {*}$box
+    }
 
     # bit lines, as rm_dice draws them
     lassign [tracks::band bitline] bitline_bottom bitline_top
@@ -158,7 +198,7 @@ proc group::draw {cell names} {
     }
 
     # WL pad on the half's M strip
-    set wl_inner [tracks::pin_x rm_group WL]
+    set wl_inner [tracks::pin_x $cell WL]
     set wl_y [expr {[dice::level M] + $half_cut}]
     mcon $wl_inner $wl_y
     set wl_box [place [expr {$wl_inner - 0.145}] [expr {$wl_y - 0.145}] [expr {$wl_inner + 0.145}] [expr {$wl_y + 0.145}]]
@@ -175,7 +215,9 @@ proc group::draw {cell names} {
         paint::pin [dict get $names shared] metal1 {*}$shape inout
     }
     paint::pin [dict get $names key] metal1 {*}$key_box input
-    paint::pin Y metal1 {*}$y_box tristate
+    foreach box $y_boxes {
+        paint::pin Y metal1 {*}$box tristate
+    }
 
     # tap column at the partner side
     set tap [lindex [place $tracks::group_tap 0 [expr {$tracks::group_tap + $tracks::tap_width}] 0] 0]

@@ -57,7 +57,7 @@ namespace eval tracks {
     variable sizes [dict create \
         rm_trinv_1 {n 0.42 p 0.75} \
         rm_dice {n 0.42 p 0.42} \
-        rm_group {n 0.42 p 0.75} \
+        rm_group {n 0.42 p 1.0} \
         rm_nand4_1 {n 0.65 p 0.42} rm_nor2_1 {n 0.65 p 1.0} \
     ]
 
@@ -69,7 +69,6 @@ namespace eval tracks {
     variable pins [dict create \
         rm_trinv_1 {A 0.23 EN 1.0 ENB 1.48 Z 1.875} \
         rm_dice {WL 1.1} \
-        rm_group {WL 1.1 IN 3.315 SHARED 3.995 Y 4.415} \
         rm_nand4_1 {A 0.23 B 0.69 Y 1.15 C 1.61 D 2.07} rm_nor2_1 {A 0.23 B 0.69 Y 1.15} \
     ]
 
@@ -79,22 +78,31 @@ namespace eval tracks {
 
     # Joint groups, one slice each. rm_group1 is drawn with its storage half
     # at the left and its partner group to the right; rm_group2 is the
-    # mirror image, and the rm_group entries above are in rm_group1's frame.
-    # Left to right: storage half, XNOR half, tap column. The pins run BL,
-    # WL, the half's D/B landing, nBL, IN, SHARED (B in rm_group1, D in
-    # rm_group2), Y, so that no via2 landing sees more than five met2 runs.
+    # mirror image, and every group entry here is in rm_group1's frame.
+    # Left to right: storage half, XNOR half, tap column.
     variable slice_sites 11
-    variable group_xnor 3.115
     variable group_tap 4.60
-    # own node's drop from the storage half into the XNOR half
+
+    # XNOR half: the key column next to Y, each enable at its rail. The two
+    # rows are a column apart, n-channel enable left of the key and
+    # p-channel enable right of it, so that the three gate pads share the
+    # one pad level between rows this wide.
+    variable group_key 3.635
+    variable group_enable {n -0.65 p 0.48}
+    # contact centre beside a gate
+    variable group_contact 0.215
+    # XNOR p contacts start here, clear of group 1's own-node track below them
+    variable group_p_contacts 1.625
+    # group 1's own node crosses the XNOR half on li from the drop to its p enable
+    variable group_own_track {1.265 1.435}
+    # own node's drop from the storage half
     variable group_own_drop 2.81
-    # pad level under 0.75 um pull-ups: cut top 0.235 below the p row (licon.9)
-    variable group_upper_pad 1.33
-    # NPC over the storage half's three pad levels, then short of the XNOR
-    # half's p contacts (licon.4a)
-    variable group_npc {{0 0.745 3.0 1.93} {3.0 0.745 5.06 1.70}}
+    # NPC over the storage half's three pad levels, then over the XNOR pads only
+    variable group_npc {{0 0.745 3.0 1.93} {3.0 0.745 5.06 1.115}}
     # met1 run of the shared node, under the VPWR rail
     variable group_shared_run {2.00 2.23}
+    # group 1's Y: n drain up to the p drain on met1, clear of IN
+    variable group_output_met1 {0.38 1.74 2.03}
 
     # Slot order of the word, left to right: slot, bit, cell, mirror. Bits
     # pair up within a nibble, and the right-hand pair of a nibble is the
@@ -116,6 +124,18 @@ namespace eval tracks {
     variable met2_runs_at_landing 5
     variable met3_per_slice 3
     variable met4_tracks {VGND 0.31 WL 0.93 COMBINE 1.55 VPWR 2.17}
+}
+
+# Group pins (landings of the word's met2 and met3): WL on the storage half,
+# IN over the key pad, the shared node over its enable pad, and Y. IN stays
+# left of the shared node's landing in group 1 and right of it in group 2's
+# frame, so that no via2 landing of a pair sees more than five met2 runs.
+namespace eval tracks {
+    variable group_pad_offset 0.165
+    dict set pins rm_group1 [list WL 1.1 IN [expr {$group_key - $group_pad_offset}] \
+        SHARED [expr {$group_key + [dict get $group_enable n]}] Y [expr {$group_key + $group_contact + 0.09}]]
+    dict set pins rm_group2 [list WL 1.1 IN [expr {$group_key - $group_pad_offset}] \
+        SHARED [expr {$group_key + [dict get $group_enable p] + $group_pad_offset}] Y [expr {$group_key - $group_contact}]]
 }
 
 proc tracks::track_x {index} {
