@@ -142,6 +142,58 @@ proc char::liberty::ArcTables {cell corner run table} {
     return $result
 }
 
+# Slew limits from the largest slew index the tables hold
+proc char::liberty::Largest {name values} {
+    if {[llength $values] == 0} {
+        error "$name: no slews"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$name: \"$value\" is no slew"
+        }
+    }
+    return [Greatest $values]
+}
+
+# Limit of a pin, or "" for a pin of no table. The enable and the bit lines of a latch
+# also index its constraint tables, so they stop at the lesser of the two grids.
+proc char::liberty::SlewLimit {cell pin} {
+    set description [dict get $cell pins $pin]
+    set direction [dict get $description direction]
+    if {[dict get $cell logic] eq "none" || ($direction eq "output" && ![dict exists $description function])} {
+        return ""
+    }
+    set name [dict get $cell name]
+    set limit [Largest "grid -slews of $name" [dict get $cell grid slews]]
+    set latch [dict get $cell latch]
+    if {$direction ne "output" && [dict size $latch]} {
+        set paired [expr {$pin eq [dict get $latch enable]}]
+        foreach pair [dict get $cell pairs] {
+            if {$pin in $pair} {
+                set paired 1
+            }
+        }
+        if {$paired} {
+            set limit [expr {min($limit, [Largest "constraint -slews of $name" [dict get $cell constraint]])}]
+        }
+    }
+    return $limit
+}
+
+# Library default: the least over cells with tables, or "" when no cell has any
+proc char::liberty::DefaultLimit {cells} {
+    set limits {}
+    foreach cell $cells {
+        if {[dict get $cell logic] ne "none"} {
+            lappend limits [Largest "grid -slews of [dict get $cell name]" [dict get $cell grid slews]]
+        }
+    }
+    if {[llength $limits] == 0} {
+        return ""
+    }
+    return [tcl::mathfunc::min {*}$limits]
+}
+
 # Outputs that switch with the arc's output in a case, and the lightest load of each other one.
 # A latch's nodes flip together on a write, so each output carries its share of the energy.
 proc char::liberty::Beside {cell run index} {
@@ -316,6 +368,10 @@ proc char::liberty::Header {corner cells} {
     lappend lines "    default_fanout_load : 1;"
     lappend lines "    default_inout_pin_cap : 0;"
     lappend lines "    default_input_pin_cap : 0;"
+    set limit [DefaultLimit $cells]
+    if {$limit ne ""} {
+        lappend lines "    default_max_transition : [Number $limit];"
+    }
     lappend lines "    default_output_pin_cap : 0;"
     lappend lines "    nom_process : 1;"
     lappend lines "    nom_voltage : $vdd;"
@@ -458,6 +514,10 @@ proc char::liberty::Cell {cell corner area data} {
         } elseif {[dict exists $description three_state]} {
             error "three-state output $pin has no capacitance"
         }
+        set limit [SlewLimit $cell $pin]
+        if {$limit ne "" && [dict get $description direction] ne "output"} {
+            lappend body "            max_transition : [Number $limit];"
+        }
         if {[dict get $description direction] eq "output" && ![dict exists $description function]} {
             # No function, arcs or load limit: the cell's logic lives in its pair
             if {[dict exists $description three_state]} {
@@ -469,6 +529,7 @@ proc char::liberty::Cell {cell corner area data} {
                 lappend body "            three_state : \"[dict get $description three_state]\";"
             }
             lappend body "            max_capacitance : [Number [lindex $loads end]];"
+            lappend body "            max_transition : [Number $limit];"
             foreach item [dict get $data arcs] {
                 lassign $item arc tables
                 if {[dict get $arc output] ne $pin} {
