@@ -93,6 +93,18 @@ proc char::describe::Node {name args} {
     dict lappend current nodes [dict merge [dict create name $name] $options]
 }
 
+# Input states in which the cell is judged, such as a write enable held low
+proc char::describe::Legal {text} {
+    variable current
+    if {[dict get $current legal] ne ""} {
+        error "legal: a cell has one legal rule"
+    }
+    if {[catch {char::logic::parse $text} message]} {
+        error "legal: $message"
+    }
+    dict set current legal $text
+}
+
 proc char::describe::Logic {kind} {
     variable current
     if {$kind ne "none"} {
@@ -230,7 +242,7 @@ proc char::describe::read {path {name ""}} {
         error "no description $path"
     }
     set current [dict create name $name area "" supplies {} pins {} arcs {} capacitance {} \
-        leakage {} power {} verilog "" latch {} pairs {} constraint {} logic "" nodes {} \
+        leakage {} power {} verilog "" latch {} pairs {} constraint {} logic "" nodes {} legal "" \
         grid [dict create name "" slews {0.01 0.04 0.12 0.35 1.0} loads {0.0005 0.002 0.006 0.016 0.04} \
             capacitance_slew 0.05]]
 
@@ -242,7 +254,7 @@ proc char::describe::read {path {name ""}} {
     foreach {command target} {
         area Area supply Supply input Input output Output arc Arc capacitance Capacitance
         leakage Leakage power Power grid Grid verilog Verilog latch Latch pair Pair constraint Constraint
-        inout Inout node Node logic Logic
+        inout Inout node Node logic Logic legal Legal
     } {
         interp alias $interp $command {} char::describe::$target
     }
@@ -312,13 +324,16 @@ proc char::describe::Check {cell} {
                 error "output $name: -settles is for a cell with logic none"
             }
         }
-        foreach name [inputs $cell] {
-            if {[dict get $cell pins $name direction] eq "inout"} {
-                error "inout $name: inout pins are for a cell with logic none"
-            }
+    }
+    foreach node [dict get $cell nodes] {
+        set other [dict get $node [expr {[dict exists $node same] ? "same" : "complement"}]]
+        if {$other ni [independent $cell]} {
+            error "node [dict get $node name]: $other must be an independent input or inout"
         }
-        if {[llength [dict get $cell nodes]]} {
-            error "inner nodes are for a cell with logic none"
+    }
+    foreach name [char::logic::pins [dict get $cell legal]] {
+        if {$name ni [inputs $cell]} {
+            error "legal: $name is no input or inout"
         }
     }
     if {[dict size [dict get $cell latch]]} {
@@ -370,12 +385,6 @@ proc char::describe::CheckNone {cell} {
     }
     if {[dict get $cell verilog] ne ""} {
         error "a cell with logic none takes no verilog"
-    }
-    foreach node [dict get $cell nodes] {
-        set other [dict get $node [expr {[dict exists $node same] ? "same" : "complement"}]]
-        if {$other ni [independent $cell]} {
-            error "node [dict get $node name]: $other must be an independent input or inout"
-        }
     }
 }
 
@@ -516,8 +525,29 @@ proc char::describe::Holding {cell levels except} {
     return [expr {$enable in $except || ([dict exists $levels $enable] && ![dict get $levels $enable])}]
 }
 
+# Whether the legal rule holds with the moving pins at both levels, or at either one where
+# reach is any
+proc char::describe::Allowed {cell levels except reach} {
+    if {$reach ni {all any}} {
+        error "reach must be all or any, not \"$reach\""
+    }
+    set legal [dict get $cell legal]
+    if {$legal eq ""} {
+        return 1
+    }
+    set count 0
+    foreach level {0 1} {
+        set probe $levels
+        foreach name $except {
+            dict set probe $name $level
+        }
+        incr count [char::logic::evaluate $legal [complete $cell $probe]]
+    }
+    return [expr {$reach eq "any" ? $count > 0 : $count == 2}]
+}
+
 # Legal side states that the when allows, with the stored value where the latch holds
-proc char::describe::states {cell except {when ""}} {
+proc char::describe::states {cell except {when ""} {reach all}} {
     set free {}
     foreach name [independent $cell] {
         if {$name ni $except} {
@@ -547,6 +577,9 @@ proc char::describe::states {cell except {when ""}} {
                 if {![char::logic::evaluate $when [known $cell $probe]]} {
                     continue
                 }
+            }
+            if {![Allowed $cell $levels $except $reach]} {
+                continue
             }
             lappend result $levels
         }

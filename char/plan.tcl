@@ -108,8 +108,10 @@ proc char::plan::CapacitanceCases {cell entry} {
                 set pin [dict get $cell pins $pin $key]
             }
         }
+        # The move may pass outside the legal states, as WL does over lines at the stored
+        # levels. The inner node check fails a move that writes a cell with inner nodes.
         set group [char::describe::group $cell $pin]
-        foreach levels [char::describe::states $cell [list $pin] $when] {
+        foreach levels [char::describe::states $cell [list $pin] $when any] {
             foreach edge {rise fall} {
                 set edges {}
                 foreach member $group {

@@ -39,7 +39,6 @@ foreach {number name message} {
     3 no_logic_function.tcl {*output Y: a cell with logic none has no -function}
     4 no_logic_missing.tcl {*output Y: no -function}
     5 no_logic_arc.tcl {*a cell with logic none takes no arcs}
-    6 no_logic_inout.tcl {*inout S: inout pins are for a cell with logic none}
     7 no_logic_node.tcl {*node N: Q must be an independent input or inout}
     8 no_logic_follow.tcl {*inout S: complement EN must be an independent inout}
     9 no_logic_kind.tcl {*logic: the only kind is none, not "partial"}
@@ -109,7 +108,19 @@ test char-no-logic-23 {a move of B and D that leaves A where it was fails} -body
     group_table capacitance_B group_b_stuck.txt
 } -returnCodes error -match glob -result {*case 0 leaves A at 1.79982 V, not at 0}
 
-# Liberty and Verilog from made-up figures
+# Liberty and Verilog from made-up figures, of the groups as they were before they had logic
+proc unlogical {cell} {
+    dict set cell logic none
+    dict set cell arcs {}
+    dict set cell power {}
+    dict set cell verilog ""
+    dict set cell legal ""
+    dict unset cell pins Y function
+    return $cell
+}
+set none1 [unlogical $group1]
+set none2 [unlogical $group2]
+
 proc madeup {cell inouts} {
     set capacitance {}
     foreach pin [dict keys [dict get $cell pins]] {
@@ -129,7 +140,7 @@ set inouts {B {rise 0.0015 fall 0.0035} D {rise 0.0061 fall 0.0010}}
 set path [file join $scratch groups.lib]
 set channel [open $path w]
 puts -nonewline $channel [char::liberty::text rugged_match__tt_025C_1v80 $corner \
-    [list [list $group1 12.512 [madeup $group1 $inouts]] [list $group2 12.512 [madeup $group2 $inouts]]]]
+    [list [list $none1 12.512 [madeup $none1 $inouts]] [list $none2 12.512 [madeup $none2 $inouts]]]]
 close $channel
 set channel [open $path]
 set library [char::liberty::parse [read $channel]]
@@ -191,14 +202,14 @@ test char-no-logic-28 {a library of cells with no logic has no table templates} 
 } -result {0 0}
 
 test char-no-logic-29 {an inout with no capacitance fails} -body {
-    set data [madeup $group1 $inouts]
+    set data [madeup $none1 $inouts]
     dict unset data capacitance D
-    char::liberty::text x $corner [list [list $group1 1 $data]]
+    char::liberty::text x $corner [list [list $none1 1 $data]]
 } -returnCodes error -result "inout D has no capacitance"
 
 set verilog [file join $scratch rm_group1.v]
-char::verilog::write $group1 $path $verilog
-char::verilog::write $group2 $path [file join $scratch rm_group2.v]
+char::verilog::write $none1 $path $verilog
+char::verilog::write $none2 $path [file join $scratch rm_group2.v]
 
 test char-no-logic-30 {the Verilog model holds ports and directions, and nothing else} -body {
     set channel [open $verilog]
@@ -220,7 +231,7 @@ test char-no-logic-32 {a Liberty pin of another direction stops the model} -body
     set channel [open $path]
     set text [string map {{direction : "inout";} {direction : "input";}} [read $channel]]
     close $channel
-    char::verilog::text $group1 [char::liberty::parse $text]
+    char::verilog::text $none1 [char::liberty::parse $text]
 } -returnCodes error -result {pin B is input in Liberty and inout in the description}
 
 # IN1 against the gate charge of its two devices, each alone. A factor of 2 either way must

@@ -11,11 +11,17 @@ input nBL1 -complement BL1
 input IN1
 inout B
 inout D -same B
-output Y -three_state "!B" -settles "!IN1"
+output Y -function "!IN1" -three_state "!B"
 
-# Half a latch, so the decks drive B and D as group 2 would and hold A to them
-logic none
+# Alone, the group is judged with the write shut and B and D driven equal, as group 2 holds
+# them in every steady state. Its inner node A then follows them.
+legal "!WL"
 node A -complement B
+
+# B opens the n enable and, through A, the p enable
+arc IN1 Y -type combinational -sense negative_unate -when "B&D"
+arc B Y -type three_state_enable -sense positive_unate
+arc B Y -type three_state_disable -sense negative_unate
 
 # WL opens the write devices onto lines at the stored levels, so nothing is written
 capacitance WL -when "BL1&!B|!BL1&B"
@@ -36,3 +42,8 @@ foreach stored {B&D !B&!D} {
     }
 }
 leakage {*}$states
+
+power IN1 -when "!B&!D"
+power BL1 -when "!WL"
+
+verilog {assign Y = B ? ~IN1 : 1'bz;}
