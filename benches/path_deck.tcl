@@ -1,5 +1,7 @@
 # Writes benches/path.sp: tclsh benches/path_deck.tcl ?OUT?
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech tracks.tcl]
+
 namespace eval path {
     variable bits 8
     # stored word of the first search phase; the second phase stores its complement
@@ -16,6 +18,21 @@ namespace eval path {
     variable first_edge 1.0
     variable load_node 2f
     variable load_match 5f
+}
+
+# The word's combine cells, as the interleave list places them
+proc path::combine {prefix} {
+    set found {}
+    foreach slot $tracks::interleave {
+        set cell [lindex $slot 2]
+        if {[string match $prefix* $cell] && $cell ni $found} {
+            lappend found $cell
+        }
+    }
+    if {[llength $found] != 1} {
+        error "the interleave list names [llength $found] cells of kind $prefix: $found"
+    }
+    return [lindex $found 0]
 }
 
 proc path::bit {word index} {
@@ -121,7 +138,9 @@ proc path::deck {} {
     lappend lines "vhigh high 0 {vdd}"
     lappend lines ""
 
-    lappend lines "* our word: two joint groups a bit, two rm_nand4_1 over bits 0 to 3 and 4 to 7, one rm_nor2_1"
+    set nand [combine rm_nand4]
+    set nor [combine rm_nor2]
+    lappend lines "* our word: two joint groups a bit, two $nand over bits 0 to 3 and 4 to 7, one $nor"
     for {set index 0} {$index < $bits} {incr index} {
         lappend lines "xb${index}g1 wl bl$index nbl$index in1_$index 0 vpwr b$index d$index y$index rm_group1"
         lappend lines "xb${index}g2 wl bl$index nbl$index in2_$index 0 vpwr b$index d$index y$index rm_group2"
@@ -129,15 +148,15 @@ proc path::deck {} {
             lappend lines "c$node $node 0 $load_node"
         }
     }
-    foreach nand {0 1} {
+    foreach half {0 1} {
         set inputs {}
-        for {set index [expr {4 * $nand}]} {$index < 4 * $nand + 4} {incr index} {
+        for {set index [expr {4 * $half}]} {$index < 4 * $half + 4} {incr index} {
             lappend inputs y$index
         }
-        lappend lines "xn$nand [join $inputs] 0 0 vpwr vpwr m$nand rm_nand4_1"
-        lappend lines "cm$nand m$nand 0 $load_node"
+        lappend lines "xn$half [join $inputs] 0 0 vpwr vpwr m$half $nand"
+        lappend lines "cm$half m$half 0 $load_node"
     }
-    lappend lines "xo m0 m1 0 0 vpwr vpwr match rm_nor2_1"
+    lappend lines "xo m0 m1 0 0 vpwr vpwr match $nor"
     lappend lines "cmatch match 0 $load_match"
     lappend lines ""
 
