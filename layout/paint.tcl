@@ -15,6 +15,22 @@ proc paint::um {value} {
     return [format %.3fum $value]
 }
 
+# A width of the track table that the calling generator can draw. Any other
+# width stops it, because its spacings hold only for the widths it lists.
+proc paint::size {cell type widths} {
+    set width [tracks::size $cell $type]
+    set device [dict get {n nfet_01v8 p pfet_01v8_hvt} $type]
+    if {![string is double -strict $width]} {
+        error "$cell: $device width \"$width\" is not a number"
+    }
+    foreach allowed $widths {
+        if {abs($width - $allowed) < 1e-6} {
+            return $width
+        }
+    }
+    error "$cell: no clean layout for $device width $width um (draws [join $widths {, }] um)"
+}
+
 proc paint::rect {layer x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "empty $layer box $x1 $y1 $x2 $y2"

@@ -7,6 +7,8 @@ set width [expr {5 * $tracks::site_width}]
 set length $tracks::gate_length
 set cut $paint::cut
 
+paint::size $cell n 0.65
+paint::size $cell p 1.0
 paint::frame $cell $width
 
 lassign [tracks::rows $cell] nbottom ntop pbottom ptop
@@ -26,12 +28,22 @@ paint::diffusion ndiff $left $nbottom $right $ntop
 set y_cuts [paint::diffusion_contacts ndiff $y_cut $nbottom $ntop x]
 set ground [paint::diffusion_contacts ndiff $ground_cut $nbottom $ntop x]
 
-# p row
+# p row. The output strip crosses the row's foot, so the VPWR cuts stand
+# clear above it, and the Y cuts stop 0.17 under the VPWR rail's li.
+set pad_bottom [expr {$tracks::poly_cut_bottom - 0.08}]
+set pad_top [expr {$tracks::poly_cut_top + 0.08}]
+set strip_bottom [expr {$pad_top + 0.17}]
+set strip_top [expr {$strip_bottom + $cut}]
+set rail_li_bottom [expr {$tracks::row_height - $tracks::rail_li_half}]
 paint::diffusion pdiff $left $pbottom $right $ptop
-foreach x [concat $power_cuts $output_cuts] {
-    set p_cuts [paint::diffusion_contacts pdiff $x $pbottom $ptop]
+foreach x $power_cuts {
+    set power [paint::cut_column pdiffc $x [expr {$strip_top + 0.25}] [expr {$ptop - 0.06}]]
+    paint::rect locali $x [expr {[lindex $power 1] - 0.08}] [expr {$x + $cut}] $tracks::row_height
 }
-set p_cover_bottom [expr {[lindex $p_cuts 1] - 0.08}]
+foreach x $output_cuts {
+    set output [paint::cut_column pdiffc $x [expr {$strip_bottom + 0.08}] [expr {$rail_li_bottom - 0.25}]]
+    paint::cover $output y
+}
 
 # gates, all high threshold in the p row
 set cap 0.13
@@ -49,8 +61,6 @@ dict for {name span} $pads {
 }
 
 # input li to the mcons
-set pad_bottom [expr {$tracks::poly_cut_bottom - 0.08}]
-set pad_top [expr {$tracks::poly_cut_top + 0.08}]
 set mcons [dict create A 0.145 B 0.635 C 1.495 D 1.985]
 dict for {name x} $mcons {
     set cut_left [dict get $cuts $name]
@@ -60,14 +70,11 @@ dict for {name x} $mcons {
     paint::mcon $x $tracks::poly_cut_bottom
 }
 
-# supplies
+# ground
 paint::rect locali $ground_cut 0 [expr {$ground_cut + $cut}] [lindex $ground 3]
-foreach x $power_cuts {
-    paint::rect locali $x $p_cover_bottom [expr {$x + $cut}] $tracks::row_height
-}
 
 # Y from the n contact runs over the stack, and the p contacts meet on a
-# strip below the p row. The Y pin joins the two.
+# strip across the foot of the p row. The Y pin joins the two.
 set y_x [tracks::pin_x $cell Y]
 set y_mcon [expr {$y_x - $cut / 2}]
 set run_top [lindex $y_cuts 3]
@@ -75,13 +82,11 @@ set run_bottom [expr {$run_top - $cut}]
 paint::rect locali [expr {$y_cut - 0.08}] $run_bottom [expr {$y_mcon + $cut}] $run_top
 paint::mcon $y_mcon $run_bottom
 
-set strip_bottom [expr {$pad_top + 0.17}]
-set strip_top [expr {$strip_bottom + $cut}]
 set first [lindex $output_cuts 0]
 set last [lindex $output_cuts end]
 paint::rect locali $first $strip_bottom [expr {$last + $cut}] $strip_top
 foreach x $output_cuts {
-    paint::rect locali $x $strip_bottom [expr {$x + $cut}] [expr {$p_cover_bottom + 0.1}]
+    paint::rect locali $x $strip_bottom [expr {$x + $cut}] [expr {[lindex $output 1] - 0.08}]
 }
 paint::mcon $y_mcon $strip_bottom
 

@@ -58,7 +58,7 @@ namespace eval tracks {
         rm_trinv_1 {n 0.42 p 0.75} \
         rm_dice {n 0.42 p 0.42} \
         rm_group {n 0.42 p 0.75} \
-        rm_nand4_1 {n 0.65 p 0.42} rm_nor2_1 {n 0.65 p 1.0} \
+        rm_nand4_1 {n 0.65 p 1.0} rm_nor2_1 {n 0.65 p 1.0} \
     ]
 
     # Leaf pins on met1: x of each pin strip centre and the strip's y
