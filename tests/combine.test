@@ -50,6 +50,11 @@ test combine-4 {input energy of rm_nand4_1 in all seven states that hold Y high,
     list [counts [char::describe::load rm_nand4_1] power] [counts [char::describe::load rm_nor2_1] power]
 } -result {{power_A 14 power_B 14 power_C 14 power_D 14} {power_A 2 power_B 2}}
 
+test combine-11 {rm_nand4_2 has the arcs, leakage states, capacitances and input energies of rm_nand4_1} -body {
+    set cell [char::describe::load rm_nand4_2]
+    list [arcs $cell] [counts $cell leakage] [counts $cell capacitance] [counts $cell power]
+} -result {{{A B 1 C 1 D 1 rise>fall} {A B 1 C 1 D 1 fall>rise} {B A 1 C 1 D 1 rise>fall} {B A 1 C 1 D 1 fall>rise} {C A 1 B 1 D 1 rise>fall} {C A 1 B 1 D 1 fall>rise} {D A 1 B 1 C 1 rise>fall} {D A 1 B 1 C 1 fall>rise}} {leakage 16} {capacitance_A 16 capacitance_B 16 capacitance_C 16 capacitance_D 16} {power_A 14 power_B 14 power_C 14 power_D 14}}
+
 test combine-5 {input energy taken in a state in which Y moves fails} -body {
     char::plan::runs [char::describe::read [file join $cases nand4_power_moves.tcl] rm_nand4_1]
 } -returnCodes error -match glob -result {power A: output Y moves in state *}
@@ -67,7 +72,7 @@ if {![info exists env(PDK_ROOT)] || [auto_execok magic] eq ""} {
     error "the layout tests need Magic and PDK_ROOT"
 }
 set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-foreach name {rm_nand4_1 rm_nor2_1} {
+foreach name {rm_nand4_1 rm_nand4_2 rm_nor2_1} {
     set env(CELL) $name
     set env(BUILD) $scratch
     exec magic -dnull -noconsole -rcfile $rc [file join $root layout make.tcl] </dev/null >[file join $scratch $name.log] 2>@1
@@ -115,6 +120,10 @@ test combine-8 {rm_nand4_1 is five sites with A, B, Y, C, D where the track tabl
     placed rm_nand4_1
 } -result {5 {A 1 0.290 1} {B 1 0.290 1} {Y 1 0.290 1} {C 1 0.290 1} {D 1 0.290 1}}
 
+test combine-12 {rm_nand4_2 is ten sites with A, B, Y, C, D where the track table puts them} -body {
+    placed rm_nand4_2
+} -result {10 {A 1 0.290 1} {B 1 0.290 1} {Y 1 0.290 1} {C 1 0.290 1} {D 1 0.290 1}}
+
 test combine-9 {rm_nor2_1 is four sites with A, B, Y where the track table puts them} -body {
     placed rm_nor2_1
 } -result {4 {A 1 0.290 1} {B 1 0.290 1} {Y 1 0.290 1}}
@@ -150,7 +159,95 @@ proc rules {name} {
 }
 
 test combine-10 {Magic's full DRC finds only the tap rules of a lone tapless cell} -body {
-    list [rules rm_nand4_1] [rules rm_nor2_1]
-} -result {{LU.2 LU.3 nwell.4} {LU.2 LU.3 nwell.4}}
+    list [rules rm_nand4_1] [rules rm_nand4_2] [rules rm_nor2_1]
+} -result {{LU.2 LU.3 nwell.4} {LU.2 LU.3 nwell.4} {LU.2 LU.3 nwell.4}}
+
+# Width checks: a generator run on a copy of the track table in which the
+# cell's size entry is changed, or removed when the entry is empty. Returns
+# Magic's exit code, the generator's error line and whether a GDS was written.
+proc built_with {name entry} {
+    global root scratch rc
+    set tree [file join $scratch tree]
+    file delete -force $tree
+    file mkdir $tree
+    file copy [file join $root layout] [file join $root tech] $tree
+    set path [file join $tree tech tracks.tcl]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set replacement [expr {$entry eq "" ? "" : "$name {$entry}"}]
+    set pattern [string cat $name { \{n [^\}]*\}}]
+    if {[regsub $pattern $text $replacement text] != 1} {
+        error "no size entry of $name in $path"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set build [file join $tree build]
+    set code [catch {exec env CELL=$name BUILD=$build magic -dnull -noconsole -rcfile $rc \
+        [file join $tree layout make.tcl] </dev/null 2>@1} output options]
+    if {$code} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : "failed"}]
+    }
+    set line [lsearch -inline -regexp [split $output \n] "^layout $name: "]
+    return [list $code $line [file exists [file join $build gds $name.gds]]]
+}
+
+test combine-13 {the committed widths of rm_nand4_1 build from a copy of the table} -body {
+    built_with rm_nand4_1 {n 0.65 p 1.0}
+} -result {0 {} 1}
+
+test combine-14 {rm_nand4_1 with n one grid step under 0.65 um stops} -body {
+    built_with rm_nand4_1 {n 0.645 p 1.0}
+} -result {1 {layout rm_nand4_1: rm_nand4_1: no clean layout for nfet_01v8 width 0.645 um (draws 0.65 um)} 0}
+
+test combine-15 {rm_nand4_1 with n one grid step over 0.65 um stops} -body {
+    built_with rm_nand4_1 {n 0.655 p 1.0}
+} -result {1 {layout rm_nand4_1: rm_nand4_1: no clean layout for nfet_01v8 width 0.655 um (draws 0.65 um)} 0}
+
+test combine-16 {rm_nand4_1 with p one grid step under 1.0 um stops} -body {
+    built_with rm_nand4_1 {n 0.65 p 0.995}
+} -result {1 {layout rm_nand4_1: rm_nand4_1: no clean layout for pfet_01v8_hvt width 0.995 um (draws 1.0 um)} 0}
+
+test combine-17 {rm_nand4_1 with p one grid step over 1.0 um stops} -body {
+    built_with rm_nand4_1 {n 0.65 p 1.005}
+} -result {1 {layout rm_nand4_1: rm_nand4_1: no clean layout for pfet_01v8_hvt width 1.005 um (draws 1.0 um)} 0}
+
+test combine-18 {rm_nand4_1 at the trial's n of 0.42 um stops} -body {
+    built_with rm_nand4_1 {n 0.42 p 1.0}
+} -result {1 {layout rm_nand4_1: rm_nand4_1: no clean layout for nfet_01v8 width 0.42 um (draws 0.65 um)} 0}
+
+test combine-19 {the committed widths of rm_nand4_2 build from a copy of the table} -body {
+    built_with rm_nand4_2 {n 0.65 p 1.0}
+} -result {0 {} 1}
+
+test combine-20 {rm_nand4_2 with n one grid step under 0.65 um stops} -body {
+    built_with rm_nand4_2 {n 0.645 p 1.0}
+} -result {1 {layout rm_nand4_2: rm_nand4_2: no clean layout for nfet_01v8 width 0.645 um (draws 0.65 um)} 0}
+
+test combine-21 {rm_nand4_2 with n one grid step over 0.65 um stops} -body {
+    built_with rm_nand4_2 {n 0.655 p 1.0}
+} -result {1 {layout rm_nand4_2: rm_nand4_2: no clean layout for nfet_01v8 width 0.655 um (draws 0.65 um)} 0}
+
+test combine-22 {rm_nand4_2 with p one grid step under 1.0 um stops} -body {
+    built_with rm_nand4_2 {n 0.65 p 0.995}
+} -result {1 {layout rm_nand4_2: rm_nand4_2: no clean layout for pfet_01v8_hvt width 0.995 um (draws 1.0 um)} 0}
+
+test combine-23 {rm_nand4_2 with p one grid step over 1.0 um stops} -body {
+    built_with rm_nand4_2 {n 0.65 p 1.005}
+} -result {1 {layout rm_nand4_2: rm_nand4_2: no clean layout for pfet_01v8_hvt width 1.005 um (draws 1.0 um)} 0}
+
+test combine-24 {rm_nand4_2 with no size entry stops} -body {
+    built_with rm_nand4_2 {}
+} -result {1 {layout rm_nand4_2: key "rm_nand4_2" not known in dictionary} 0}
+
+test combine-25 {rm_nand4_2 with a p width that is no number stops} -body {
+    built_with rm_nand4_2 {n 0.65 p wide}
+} -result {1 {layout rm_nand4_2: rm_nand4_2: pfet_01v8_hvt width "wide" is not a number} 0}
+
+test combine-26 {rm_nand4_1 with an entry that has no p width stops} -body {
+    built_with rm_nand4_1 {n 0.65}
+} -match glob -result {1 {layout rm_nand4_1: *"p"*} 0}
 
 cleanupTests
