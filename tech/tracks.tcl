@@ -58,7 +58,8 @@ namespace eval tracks {
         rm_trinv_1 {n 0.42 p 0.75} \
         rm_dice {n 0.42 p 0.42} \
         rm_group {n 0.42 p 1.0} \
-        rm_nand4_1 {n 0.65 p 0.42} rm_nor2_1 {n 0.65 p 1.0} \
+        rm_nand4_1 {n 0.65 p 1.0} rm_nor2_1 {n 0.65 p 1.0} \
+        rm_nand4_2 {n 0.65 p 1.0} \
     ]
 
     # Leaf pins on met1: x of each pin strip centre and the strip's y
@@ -70,6 +71,7 @@ namespace eval tracks {
         rm_trinv_1 {A 0.23 EN 1.0 ENB 1.48 Z 1.875} \
         rm_dice {WL 1.1} \
         rm_nand4_1 {A 0.23 B 0.69 Y 1.15 C 1.61 D 2.07} rm_nor2_1 {A 0.23 B 0.69 Y 1.15} \
+        rm_nand4_2 {A 0.23 B 1.61 Y 2.07 C 2.99 D 3.91} \
     ]
 
     # met1 pin pads of the storage leaves: bit lines over the n row, storage
