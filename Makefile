@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/rugged_match.toml
-CELLS := rm_dice rm_trinv_1 rm_group1 rm_group2 rm_nand4_1 rm_nor2_1
+CELLS := rm_dice rm_trinv_1 rm_group1 rm_group2 rm_nand4_1 rm_nor2_1 rm_nor2_2
 JOBS ?= $(shell nproc)
 
 .PHONY: all layouts extracted views unit rails cover access block check test clean

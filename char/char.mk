@@ -2,7 +2,7 @@
 
 TOP ?= .
 BUILD ?= build
-CELLS ?= rm_dice rm_trinv_1 rm_group1 rm_group2 rm_nand4_1 rm_nor2_1
+CELLS ?= rm_dice rm_trinv_1 rm_group1 rm_group2 rm_nand4_1 rm_nor2_1 rm_nor2_2
 CHAR_CELLS ?= $(CELLS)
 NETLIST_rm_trinv_1 ?= $(BUILD)/extracted/rm_trinv_1.spice
 CHAR_LIMITS ?= $(TOP)/signoff/rugged_match.limits.toml

@@ -5,7 +5,7 @@ export PLATFORM = sky130hd
 
 RM_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
 RM_ROOT := $(abspath $(RM_FLOW)/..)
-RM_CELLS := rm_dice rm_trinv_1 rm_group1 rm_group2 rm_nand4_1 rm_nor2_1
+RM_CELLS := rm_dice rm_trinv_1 rm_group1 rm_group2 rm_nand4_1 rm_nor2_1 rm_nor2_2
 export RM_TRACKS = $(RM_ROOT)/tech/tracks.tcl
 
 # structural netlist, taken through synthesis unchanged

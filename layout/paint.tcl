@@ -56,6 +56,23 @@ proc paint::cut_column {layer x1 y1 y2 {space ""}} {
     return [list $x1 $first [expr {$x1 + $cut}] [expr {$y - $space}]]
 }
 
+# A generator draws its cell at these widths only, so any other width in the
+# table stops it. Each entry is type (n or p), device and width in um.
+proc paint::drawn_sizes {cell entries} {
+    foreach {type device width} $entries {
+        if {![dict exists $tracks::sizes $cell $type]} {
+            error "$cell: no $device width in the track table"
+        }
+        set size [tracks::size $cell $type]
+        if {![string is double -strict $size]} {
+            error "$cell: $device width \"$size\" in the track table is no number"
+        }
+        if {abs($size - $width) > 1e-6} {
+            error "$cell: $device width $size um, drawn only at $width um"
+        }
+    }
+}
+
 # Cell frame
 proc paint::frame {cell width} {
     load $cell -quiet

@@ -59,6 +59,7 @@ namespace eval tracks {
         rm_dice {n 0.42 p 0.42} \
         rm_group {n 0.42 p 0.75} \
         rm_nand4_1 {n 0.65 p 0.42} rm_nor2_1 {n 0.65 p 1.0} \
+        rm_nor2_2 {n 0.65 p 1.0} \
     ]
 
     # Leaf pins on met1: x of each pin strip centre and the strip's y
@@ -71,6 +72,7 @@ namespace eval tracks {
         rm_dice {WL 1.1} \
         rm_group {WL 1.1 IN 3.315 SHARED 3.995 Y 4.415} \
         rm_nand4_1 {A 0.23 B 0.69 Y 1.15 C 1.61 D 2.07} rm_nor2_1 {A 0.23 B 0.69 Y 1.15} \
+        rm_nor2_2 {A 0.23 B 0.69 Y 1.15} \
     ]
 
     # met1 pin pads of the storage leaves: bit lines over the n row, storage

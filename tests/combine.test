@@ -41,14 +41,26 @@ test combine-2 {each rm_nor2_1 input reaches Y only while the other is low} -bod
     arcs [char::describe::load rm_nor2_1]
 } -result {{A B 0 rise>fall} {A B 0 fall>rise} {B A 0 rise>fall} {B A 0 fall>rise}}
 
+test combine-2a {each rm_nor2_2 input reaches Y only while the other is low} -body {
+    arcs [char::describe::load rm_nor2_2]
+} -result {{A B 0 rise>fall} {A B 0 fall>rise} {B A 0 rise>fall} {B A 0 fall>rise}}
+
 test combine-3 {leakage of every input state, capacitance of every input in every side state} -body {
     list [counts [char::describe::load rm_nand4_1] leakage] [counts [char::describe::load rm_nand4_1] capacitance] \
         [counts [char::describe::load rm_nor2_1] leakage] [counts [char::describe::load rm_nor2_1] capacitance]
 } -result {{leakage 16} {capacitance_A 16 capacitance_B 16 capacitance_C 16 capacitance_D 16} {leakage 4} {capacitance_A 4 capacitance_B 4}}
 
+test combine-3a {leakage of every rm_nor2_2 input state, capacitance of each input in every side state} -body {
+    list [counts [char::describe::load rm_nor2_2] leakage] [counts [char::describe::load rm_nor2_2] capacitance]
+} -result {{leakage 4} {capacitance_A 4 capacitance_B 4}}
+
 test combine-4 {input energy of rm_nand4_1 in all seven states that hold Y high, of rm_nor2_1 in the one that holds Y low} -body {
     list [counts [char::describe::load rm_nand4_1] power] [counts [char::describe::load rm_nor2_1] power]
 } -result {{power_A 14 power_B 14 power_C 14 power_D 14} {power_A 2 power_B 2}}
+
+test combine-4a {input energy of rm_nor2_2 in the one state that holds Y low} -body {
+    counts [char::describe::load rm_nor2_2] power
+} -result {power_A 2 power_B 2}
 
 test combine-5 {input energy taken in a state in which Y moves fails} -body {
     char::plan::runs [char::describe::read [file join $cases nand4_power_moves.tcl] rm_nand4_1]
@@ -67,7 +79,7 @@ if {![info exists env(PDK_ROOT)] || [auto_execok magic] eq ""} {
     error "the layout tests need Magic and PDK_ROOT"
 }
 set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-foreach name {rm_nand4_1 rm_nor2_1} {
+foreach name {rm_nand4_1 rm_nor2_1 rm_nor2_2} {
     set env(CELL) $name
     set env(BUILD) $scratch
     exec magic -dnull -noconsole -rcfile $rc [file join $root layout make.tcl] </dev/null >[file join $scratch $name.log] 2>@1
@@ -115,9 +127,13 @@ test combine-8 {rm_nand4_1 is five sites with A, B, Y, C, D where the track tabl
     placed rm_nand4_1
 } -result {5 {A 1 0.290 1} {B 1 0.290 1} {Y 1 0.290 1} {C 1 0.290 1} {D 1 0.290 1}}
 
-test combine-9 {rm_nor2_1 is four sites with A, B, Y where the track table puts them} -body {
+test combine-9 {rm_nor2_1 is three sites with A, B, Y where the track table puts them} -body {
     placed rm_nor2_1
-} -result {4 {A 1 0.290 1} {B 1 0.290 1} {Y 1 0.290 1}}
+} -result {3 {A 1 0.290 1} {B 1 0.290 1} {Y 1 0.290 1}}
+
+test combine-9a {rm_nor2_2 is five sites with A, B, Y where the track table puts them} -body {
+    placed rm_nor2_2
+} -result {5 {A 1 0.290 1} {B 1 0.290 1} {Y 1 0.290 1}}
 
 # Rules that Magic's full DRC finds in each cell as written
 set script [file join $scratch why.tcl]
@@ -150,7 +166,86 @@ proc rules {name} {
 }
 
 test combine-10 {Magic's full DRC finds only the tap rules of a lone tapless cell} -body {
-    list [rules rm_nand4_1] [rules rm_nor2_1]
-} -result {{LU.2 LU.3 nwell.4} {LU.2 LU.3 nwell.4}}
+    list [rules rm_nand4_1] [rules rm_nor2_1] [rules rm_nor2_2]
+} -result {{LU.2 LU.3 nwell.4} {LU.2 LU.3 nwell.4} {LU.2 LU.3 nwell.4}}
+
+# A generator run on a copy of the layout folder and track table, with one
+# line added to the table: its exit code, its error line and whether it wrote GDS
+proc generate {name change} {
+    global env rc root scratch
+    set tree [file join $scratch tree_$name]
+    file delete -force $tree
+    file mkdir $tree
+    file copy [file join $root layout] [file join $root tech] $tree
+    set channel [open [file join $tree tech tracks.tcl] a]
+    puts $channel $change
+    close $channel
+    set env(CELL) $name
+    set env(BUILD) [file join $tree build]
+    set code 0
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc [file join $tree layout make.tcl] </dev/null 2>@1} output options]} {
+        set error [dict get $options -errorcode]
+        set code [expr {[lindex $error 0] eq "CHILDSTATUS" ? [lindex $error 2] : "failed"}]
+    }
+    set line ""
+    regexp -line "^layout $name: (.*)$" $output -> line
+    return [list $code $line [file exists [file join $tree build gds $name.gds]]]
+}
+
+test combine-11 {rm_nor2_1 from the table as it stands is written} -body {
+    generate rm_nor2_1 ""
+} -result {0 {} 1}
+
+test combine-12 {rm_nor2_1 with n 0.005 um under 0.65 stops and names the nfet} -body {
+    generate rm_nor2_1 {dict set tracks::sizes rm_nor2_1 n 0.645}
+} -result {1 {rm_nor2_1: sky130_fd_pr__nfet_01v8 width 0.645 um, drawn only at 0.65 um} 0}
+
+test combine-13 {rm_nor2_1 with n 0.005 um over 0.65 stops} -body {
+    generate rm_nor2_1 {dict set tracks::sizes rm_nor2_1 n 0.655}
+} -result {1 {rm_nor2_1: sky130_fd_pr__nfet_01v8 width 0.655 um, drawn only at 0.65 um} 0}
+
+test combine-14 {rm_nor2_1 with p 0.005 um under 1.0 stops and names the pfet} -body {
+    generate rm_nor2_1 {dict set tracks::sizes rm_nor2_1 p 0.995}
+} -result {1 {rm_nor2_1: sky130_fd_pr__pfet_01v8_hvt width 0.995 um, drawn only at 1.0 um} 0}
+
+test combine-15 {rm_nor2_1 with p 0.005 um over 1.0 stops} -body {
+    generate rm_nor2_1 {dict set tracks::sizes rm_nor2_1 p 1.005}
+} -result {1 {rm_nor2_1: sky130_fd_pr__pfet_01v8_hvt width 1.005 um, drawn only at 1.0 um} 0}
+
+test combine-16 {rm_nor2_1 with a width that is no number stops} -body {
+    generate rm_nor2_1 {dict set tracks::sizes rm_nor2_1 n 0.65um}
+} -result {1 {rm_nor2_1: sky130_fd_pr__nfet_01v8 width "0.65um" in the track table is no number} 0}
+
+test combine-17 {rm_nor2_1 with no p width in the table stops} -body {
+    generate rm_nor2_1 {dict unset tracks::sizes rm_nor2_1 p}
+} -result {1 {rm_nor2_1: no sky130_fd_pr__pfet_01v8_hvt width in the track table} 0}
+
+test combine-18 {rm_nor2_2 from the table as it stands is written} -body {
+    generate rm_nor2_2 ""
+} -result {0 {} 1}
+
+test combine-19 {rm_nor2_2 with n 0.005 um under 0.65 stops and names the nfet} -body {
+    generate rm_nor2_2 {dict set tracks::sizes rm_nor2_2 n 0.645}
+} -result {1 {rm_nor2_2: sky130_fd_pr__nfet_01v8 width 0.645 um, drawn only at 0.65 um} 0}
+
+test combine-20 {rm_nor2_2 with n 0.005 um over 0.65 stops} -body {
+    generate rm_nor2_2 {dict set tracks::sizes rm_nor2_2 n 0.655}
+} -result {1 {rm_nor2_2: sky130_fd_pr__nfet_01v8 width 0.655 um, drawn only at 0.65 um} 0}
+
+test combine-21 {rm_nor2_2 with p 0.005 um under 1.0 stops and names the pfet} -body {
+    generate rm_nor2_2 {dict set tracks::sizes rm_nor2_2 p 0.995}
+} -result {1 {rm_nor2_2: sky130_fd_pr__pfet_01v8_hvt width 0.995 um, drawn only at 1.0 um} 0}
+
+test combine-22 {rm_nor2_2 with p 0.005 um over 1.0 stops} -body {
+    generate rm_nor2_2 {dict set tracks::sizes rm_nor2_2 p 1.005}
+} -result {1 {rm_nor2_2: sky130_fd_pr__pfet_01v8_hvt width 1.005 um, drawn only at 1.0 um} 0}
+
+test combine-23 {rm_nor2_2 with a width that is no number stops} -body {
+    generate rm_nor2_2 {dict set tracks::sizes rm_nor2_2 p {}}
+} -result {1 {rm_nor2_2: sky130_fd_pr__pfet_01v8_hvt width "" in the track table is no number} 0}
+
+test combine-24 {rm_nor2_2 with no entry in the table stops} -body {
+    generate rm_nor2_2 {dict unset tracks::sizes rm_nor2_2}
+} -result {1 {rm_nor2_2: no sky130_fd_pr__nfet_01v8 width in the track table} 0}
 
 cleanupTests

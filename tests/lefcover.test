@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set tool tools/lefcover.py
 set cases build/tests/lefcover
-set cells {rm_dice rm_trinv_1 rm_group1 rm_group2 rm_nand4_1 rm_nor2_1}
+set cells {rm_dice rm_trinv_1 rm_group1 rm_group2 rm_nand4_1 rm_nor2_1 rm_nor2_2}
 
 proc python {} {
     if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
@@ -61,7 +61,8 @@ rm_trinv_1: ok
 rm_group1: ok
 rm_group2: ok
 rm_nand4_1: ok
-rm_nor2_1: ok}}
+rm_nor2_1: ok
+rm_nor2_2: ok}}
 
 # coverage
 

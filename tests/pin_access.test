@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set tool tools/pin_access.tcl
 set cases tests/cases/pin_access
-set cells {rm_dice rm_trinv_1 rm_group1 rm_group2 rm_nand4_1 rm_nor2_1}
+set cells {rm_dice rm_trinv_1 rm_group1 rm_group2 rm_nand4_1 rm_nor2_1 rm_nor2_2}
 
 # Exit code and the tool's own lines, without OpenROAD's banner and log
 proc run {args} {
@@ -56,7 +56,7 @@ test pin_access-2 {the rebuilt LEF of every cell passes} -body {
         return "make: $output"
     }
     run {*}[lmap cell $cells {file join build lef $cell.lef}]
-} -result {0 {pin_access: 140 signal pins of 6 cells in N FS FN S, each with an access point}}
+} -result {0 {pin_access: 152 signal pins of 7 cells in N FS FN S, each with an access point}}
 
 test pin_access-3 {the rebuilt rm_dice LEF alone passes} -body {
     run build/lef/rm_dice.lef
