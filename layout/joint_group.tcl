@@ -50,20 +50,10 @@ proc group::pad {x1 x2 cut_x cover} {
     return $box
 }
 
-# Widths the XNOR half is drawn for: its pads leave exactly the pad level
-# between rows that these widths leave
-proc group::check_sizes {} {
-    foreach {type width} {n 0.42 p 1.0} {
-        if {abs([tracks::size rm_group $type] - $width) > 1e-9} {
-            error "rm_group: the XNOR half is drawn for $type $width um, not [tracks::size rm_group $type] um"
-        }
-    }
-}
-
 # names: own, shared, landing, bl, nbl, key and the enable that takes the own node
 proc group::draw {cell names} {
     variable width
-    check_sizes
+    paint::drawn_widths rm_group {n 0.42 p 1.0}
     set mirrored [expr {[dict get $names own_enable] eq "n"}]
     set cut $paint::cut
     set half_cut [expr {$cut / 2}]

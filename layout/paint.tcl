@@ -15,22 +15,6 @@ proc paint::um {value} {
     return [format %.3fum $value]
 }
 
-# A width of the track table that the calling generator can draw. Any other
-# width stops it, because its spacings hold only for the widths it lists.
-proc paint::size {cell type widths} {
-    set width [tracks::size $cell $type]
-    set device [dict get {n nfet_01v8 p pfet_01v8_hvt} $type]
-    if {![string is double -strict $width]} {
-        error "$cell: $device width \"$width\" is not a number"
-    }
-    foreach allowed $widths {
-        if {abs($width - $allowed) < 1e-6} {
-            return $width
-        }
-    }
-    error "$cell: no clean layout for $device width $width um (draws [join $widths {, }] um)"
-}
-
 proc paint::rect {layer x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "empty $layer box $x1 $y1 $x2 $y2"
@@ -70,6 +54,25 @@ proc paint::cut_column {layer x1 y1 y2 {space ""}} {
         set y [expr {$y + $cut + $space}]
     }
     return [list $x1 $first [expr {$x1 + $cut}] [expr {$y - $space}]]
+}
+
+
+# A generator draws each device type at one width; any other width in the
+# track table stops it with the entry, the device and the width
+proc paint::drawn_widths {entry widths} {
+    foreach {type width} $widths {
+        set device [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8_hvt} $type]
+        if {![dict exists $tracks::sizes $entry $type]} {
+            error "$entry: no $device width in the track table"
+        }
+        set size [dict get $tracks::sizes $entry $type]
+        if {![string is double -strict $size]} {
+            error "$entry: $device width \"$size\" in the track table is no number"
+        }
+        if {abs($size - $width) > 1e-6} {
+            error "$entry: $device width $size um, drawn only at $width um"
+        }
+    }
 }
 
 # Cell frame

@@ -7,8 +7,7 @@ set width [expr {10 * $tracks::site_width}]
 set length $tracks::gate_length
 set cut $paint::cut
 
-paint::size $cell n 0.65
-paint::size $cell p 1.0
+paint::drawn_widths $cell {n 0.65 p 1.0}
 paint::frame $cell $width
 
 lassign [tracks::rows $cell] nbottom ntop pbottom ptop
