@@ -17,7 +17,7 @@ proc instance {cell name connections} {
 }
 
 # combine of one word: a NAND4 a nibble, a NOR2 over both
-proc combine {word nodes} {
+proc combine {word nodes nand nor} {
     set lines {}
     foreach nibble {0 1} {
         set inputs [lrange $nodes [expr {4 * $nibble}] [expr {4 * $nibble + 3}]]
@@ -25,18 +25,20 @@ proc combine {word nodes} {
         foreach pin {A B C D} node $inputs {
             lappend connections $pin $node
         }
-        lappend lines [instance rm_nand4_1 ${word}_nand4_$nibble [concat $connections Y ${word}_nibble$nibble]]
+        lappend lines [instance $nand ${word}_nand4_$nibble [concat $connections Y ${word}_nibble$nibble]]
     }
-    lappend lines [instance rm_nor2_1 ${word}_nor2 [list A ${word}_nibble0 B ${word}_nibble1 Y MATCH[string index $word end]]]
+    lappend lines [instance $nor ${word}_nor2 [list A ${word}_nibble0 B ${word}_nibble1 Y MATCH[string index $word end]]]
     return $lines
 }
 
-# word 1: joint groups in slot order
+# word 1: joint groups in slot order, with the word's combine cells
 set soft {}
 set seen {}
+set combine_cells {}
 foreach slot $tracks::interleave {
     lassign $slot index bit cell mirror
     if {$bit eq "-"} {
+        dict set combine_cells [expr {[string match rm_nand4* $cell] ? "nand" : "nor"}] $cell
         continue
     }
     set group [string index $cell end]
@@ -55,9 +57,12 @@ set nodes {}
 for {set bit 0} {$bit < $bits} {incr bit} {
     lappend nodes w1_b${bit}_Y
 }
-set soft [concat $soft [combine w1 $nodes]]
+if {[lsort [dict keys $combine_cells]] ne {nand nor}} {
+    error "interleave list: combine cells [dict values $combine_cells]"
+}
+set soft [concat $soft [combine w1 $nodes [dict get $combine_cells nand] [dict get $combine_cells nor]]]
 
-# word 2: rm_dice and two three-state halves a bit
+# word 2: rm_dice and two three-state halves a bit, with the one-finger combine
 set compact {}
 set nodes {}
 for {set bit 0} {$bit < $bits} {incr bit} {
@@ -69,7 +74,7 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     lappend compact [instance rm_trinv_1 ${prefix}_x2 [list A [net IN2 $bit] EN ${prefix}_C ENB ${prefix}_D Z ${prefix}_Y]]
     lappend nodes ${prefix}_Y
 }
-set compact [concat $compact [combine w2 $nodes]]
+set compact [concat $compact [combine w2 $nodes rm_nand4_1 rm_nor2_1]]
 
 # wires and ports
 set wires {}

@@ -24,8 +24,8 @@ foreach slot $tracks::interleave {
     lassign $slot index bit cell mirror
     switch -glob $cell {
         rm_group* {set name w1_b${bit}_g[string index $cell end]}
-        rm_nand4_1 {set name w1_nand4_$nand4; incr nand4}
-        rm_nor2_1 {set name w1_nor2}
+        rm_nand4_* {set name w1_nand4_$nand4; incr nand4}
+        rm_nor2_* {set name w1_nor2}
         default {error "place_word.tcl: slot $index holds unknown cell $cell"}
     }
     set inst [$block findInst $name]

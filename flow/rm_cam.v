@@ -92,9 +92,9 @@ module rm_cam (
   rm_group2 w1_b6_g2 (.WL(WL1), .BL2(BL2[6]), .nBL2(nBL2[6]), .IN2(IN2[6]), .B(w1_b6_B), .D(w1_b6_D), .Y(w1_b6_Y));
   rm_group1 w1_b7_g1 (.WL(WL1), .BL1(BL1[7]), .nBL1(nBL1[7]), .IN1(IN1[7]), .B(w1_b7_B), .D(w1_b7_D), .Y(w1_b7_Y));
   rm_group1 w1_b6_g1 (.WL(WL1), .BL1(BL1[6]), .nBL1(nBL1[6]), .IN1(IN1[6]), .B(w1_b6_B), .D(w1_b6_D), .Y(w1_b6_Y));
-  rm_nand4_1 w1_nand4_0 (.A(w1_b0_Y), .B(w1_b1_Y), .C(w1_b2_Y), .D(w1_b3_Y), .Y(w1_nibble0));
-  rm_nand4_1 w1_nand4_1 (.A(w1_b4_Y), .B(w1_b5_Y), .C(w1_b6_Y), .D(w1_b7_Y), .Y(w1_nibble1));
-  rm_nor2_1 w1_nor2 (.A(w1_nibble0), .B(w1_nibble1), .Y(MATCH1));
+  rm_nand4_2 w1_nand4_0 (.A(w1_b0_Y), .B(w1_b1_Y), .C(w1_b2_Y), .D(w1_b3_Y), .Y(w1_nibble0));
+  rm_nand4_2 w1_nand4_1 (.A(w1_b4_Y), .B(w1_b5_Y), .C(w1_b6_Y), .D(w1_b7_Y), .Y(w1_nibble1));
+  rm_nor2_2 w1_nor2 (.A(w1_nibble0), .B(w1_nibble1), .Y(MATCH1));
 
   // word 2, compact word
   rm_dice w2_b0_dice (.WL(WL2), .BL1(BL1[0]), .nBL1(nBL1[0]), .BL2(BL2[0]), .nBL2(nBL2[0]), .A(w2_b0_A), .B(w2_b0_B), .C(w2_b0_C), .D(w2_b0_D));

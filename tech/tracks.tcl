@@ -114,11 +114,11 @@ namespace eval tracks {
     # The storage ends of one bit's groups are then two slots apart.
     variable interleave {
         {0 0 rm_group1 0} {1 1 rm_group1 0} {2 0 rm_group2 0} {3 1 rm_group2 0}
-        {4 - rm_nand4_1 0}
+        {4 - rm_nand4_2 0}
         {5 3 rm_group2 1} {6 2 rm_group2 1} {7 3 rm_group1 1} {8 2 rm_group1 1}
-        {9 - rm_nor2_1 0}
+        {9 - rm_nor2_2 0}
         {10 4 rm_group1 0} {11 5 rm_group1 0} {12 4 rm_group2 0} {13 5 rm_group2 0}
-        {14 - rm_nand4_1 0}
+        {14 - rm_nand4_2 0}
         {15 7 rm_group2 1} {16 6 rm_group2 1} {17 7 rm_group1 1} {18 6 rm_group1 1}
     }
 
