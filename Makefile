@@ -73,8 +73,14 @@ build/block/6_final.odb: flow/rm_cam.v flow/config.mk flow/constraint.sdc flow/k
 	@mkdir -p build/log build/block
 	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath build/flow) \
 	    NUM_CORES=$(JOBS) >build/log/block.log 2>&1 || (tail -n 40 build/log/block.log; exit 1)
-	cp $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.def build/block/
+	cp $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.def $(FLOW_RESULTS)/6_final.v \
+	    $(FLOW_RESULTS)/6_final.sdc $(FLOW_RESULTS)/6_final.spef build/block/
 	tclsh tools/orientations.tcl build/block/6_final.def $(CELLS)
+	SEARCH_NETLIST=build/block/6_final.v SEARCH_TOP=rm_cam SEARCH_SDC=build/block/6_final.sdc \
+	    SEARCH_SPEF=build/block/6_final.spef SEARCH_OUTPUTS="MATCH1 MATCH2 MATCH3" SEARCH_KEYS="IN1 IN2" \
+	    SEARCH_LIBERTY="$(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib lib/rugged_match__tt_025C_1v80.lib" \
+	    sta -no_init -exit tools/search_paths.tcl >build/block/search_paths.txt 2>&1 || (cat build/block/search_paths.txt; exit 1)
+	grep -E '^MATCH' build/block/search_paths.txt
 	cp $(FLOW_RESULTS)/6_final.odb $@
 
 check:

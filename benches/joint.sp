@@ -7,10 +7,10 @@
 * neighbours are taken as quiet, so the sidewall part goes to ground.
 .param crun=1.9f
 
-* comparison element, its match-node load and the B and D runs
+* comparison element, its match-node load (an input of the word's NAND4) and the B and D runs
 xg1 wl bl1 nbl1 in1 0 vpwr b d y rm_group1
 xg2 wl bl2 nbl2 in2 0 vpwr b d y rm_group2
-xn y vload vload vload 0 0 vload vload ny rm_nand4_1
+xn y vload vload vload 0 0 vload vload ny rm_nand4_2
 cy y 0 {crun}
 cb b 0 {crun}
 cd d 0 {crun}

@@ -10,5 +10,10 @@ module rm_group1 (WL, BL1, nBL1, IN1, B, D, Y);
     inout D;
     output Y;
 
-    // No logic of its own: ports and directions only
+    assign Y = B ? ~IN1 : 1'bz;
+
+    specify
+        (IN1 => Y) = (0.174095, 0.117184);
+        (B => Y) = (0.220118, 0.109055, 0.0997459, 0.220118, 0.279857, 0.109055);
+    endspecify
 endmodule

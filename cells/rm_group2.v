@@ -10,5 +10,10 @@ module rm_group2 (WL, BL2, nBL2, IN2, B, D, Y);
     inout D;
     output Y;
 
-    // No logic of its own: ports and directions only
+    assign Y = D ? 1'bz : ~IN2;
+
+    specify
+        (IN2 => Y) = (0.173221, 0.116541);
+        (D => Y) = (0.184544, 0.234571, 0.168344, 0.184544, 0.119241, 0.234571);
+    endspecify
 endmodule

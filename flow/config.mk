@@ -1,4 +1,4 @@
-# rm_cam on sky130hd: the soft word and the compact word beside each other
+# rm_cam on sky130hd: the soft word and two compact words
 
 export DESIGN_NAME = rm_cam
 export PLATFORM = sky130hd
@@ -19,8 +19,8 @@ export ADDITIONAL_LIBS = $(RM_ROOT)/lib/rugged_match__tt_025C_1v80.lib
 export ADDITIONAL_GDS = $(RM_CELLS:%=$(RM_ROOT)/build/gds/%.gds)
 
 # floorplan, in um on the site grid
-export DIE_AREA = 0 0 124.2 51.68
-export CORE_AREA = 10.12 10.88 114.08 40.8
+export DIE_AREA = 0 0 124.2 62.56
+export CORE_AREA = 10.12 10.88 114.08 51.68
 # Spread wide for the router: at 0.45 the detailed route took 88 s on 8
 # threads, at 0.30 18 s on 4
 export PLACE_DENSITY = 0.30

@@ -3,7 +3,7 @@
 # floorplan is written, and released then, because global connection
 # leaves the supply pins of a dont_touch instance open.
 set ::rm_three_state [get_cells -filter "ref_name =~ rm_group* || ref_name == rm_trinv_1" *]
-if {[llength $::rm_three_state] != 32} {
-    error "keep.tcl: [llength $::rm_three_state] three-state drivers, expected 32"
+if {[llength $::rm_three_state] != 48} {
+    error "keep.tcl: [llength $::rm_three_state] three-state drivers, expected 48, two in each bit of three words"
 }
 set_dont_touch $::rm_three_state

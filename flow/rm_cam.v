@@ -2,8 +2,8 @@
 module rm_cam (
   input  [7:0] BL1, nBL1, BL2, nBL2,
   input  [7:0] IN1, IN2,
-  input  WL1, WL2,
-  output MATCH1, MATCH2
+  input  WL1, WL2, WL3,
+  output MATCH1, MATCH2, MATCH3, MISS
 );
 
   wire w1_b0_B;
@@ -74,6 +74,48 @@ module rm_cam (
   wire w2_b7_Y;
   wire w2_nibble0;
   wire w2_nibble1;
+  wire w3_b0_A;
+  wire w3_b0_B;
+  wire w3_b0_C;
+  wire w3_b0_D;
+  wire w3_b0_Y;
+  wire w3_b1_A;
+  wire w3_b1_B;
+  wire w3_b1_C;
+  wire w3_b1_D;
+  wire w3_b1_Y;
+  wire w3_b2_A;
+  wire w3_b2_B;
+  wire w3_b2_C;
+  wire w3_b2_D;
+  wire w3_b2_Y;
+  wire w3_b3_A;
+  wire w3_b3_B;
+  wire w3_b3_C;
+  wire w3_b3_D;
+  wire w3_b3_Y;
+  wire w3_b4_A;
+  wire w3_b4_B;
+  wire w3_b4_C;
+  wire w3_b4_D;
+  wire w3_b4_Y;
+  wire w3_b5_A;
+  wire w3_b5_B;
+  wire w3_b5_C;
+  wire w3_b5_D;
+  wire w3_b5_Y;
+  wire w3_b6_A;
+  wire w3_b6_B;
+  wire w3_b6_C;
+  wire w3_b6_D;
+  wire w3_b6_Y;
+  wire w3_b7_A;
+  wire w3_b7_B;
+  wire w3_b7_C;
+  wire w3_b7_D;
+  wire w3_b7_Y;
+  wire w3_nibble0;
+  wire w3_nibble1;
 
   // word 1, soft word of joint groups
   rm_group1 w1_b0_g1 (.WL(WL1), .BL1(BL1[0]), .nBL1(nBL1[0]), .IN1(IN1[0]), .B(w1_b0_B), .D(w1_b0_D), .Y(w1_b0_Y));
@@ -124,4 +166,36 @@ module rm_cam (
   rm_nand4_1 w2_nand4_0 (.A(w2_b0_Y), .B(w2_b1_Y), .C(w2_b2_Y), .D(w2_b3_Y), .Y(w2_nibble0));
   rm_nand4_1 w2_nand4_1 (.A(w2_b4_Y), .B(w2_b5_Y), .C(w2_b6_Y), .D(w2_b7_Y), .Y(w2_nibble1));
   rm_nor2_1 w2_nor2 (.A(w2_nibble0), .B(w2_nibble1), .Y(MATCH2));
+
+  // word 3, compact word on the soft word's combine cells
+  rm_dice w3_b0_dice (.WL(WL3), .BL1(BL1[0]), .nBL1(nBL1[0]), .BL2(BL2[0]), .nBL2(nBL2[0]), .A(w3_b0_A), .B(w3_b0_B), .C(w3_b0_C), .D(w3_b0_D));
+  rm_trinv_1 w3_b0_x1 (.A(IN1[0]), .EN(w3_b0_B), .ENB(w3_b0_A), .Z(w3_b0_Y));
+  rm_trinv_1 w3_b0_x2 (.A(IN2[0]), .EN(w3_b0_C), .ENB(w3_b0_D), .Z(w3_b0_Y));
+  rm_dice w3_b1_dice (.WL(WL3), .BL1(BL1[1]), .nBL1(nBL1[1]), .BL2(BL2[1]), .nBL2(nBL2[1]), .A(w3_b1_A), .B(w3_b1_B), .C(w3_b1_C), .D(w3_b1_D));
+  rm_trinv_1 w3_b1_x1 (.A(IN1[1]), .EN(w3_b1_B), .ENB(w3_b1_A), .Z(w3_b1_Y));
+  rm_trinv_1 w3_b1_x2 (.A(IN2[1]), .EN(w3_b1_C), .ENB(w3_b1_D), .Z(w3_b1_Y));
+  rm_dice w3_b2_dice (.WL(WL3), .BL1(BL1[2]), .nBL1(nBL1[2]), .BL2(BL2[2]), .nBL2(nBL2[2]), .A(w3_b2_A), .B(w3_b2_B), .C(w3_b2_C), .D(w3_b2_D));
+  rm_trinv_1 w3_b2_x1 (.A(IN1[2]), .EN(w3_b2_B), .ENB(w3_b2_A), .Z(w3_b2_Y));
+  rm_trinv_1 w3_b2_x2 (.A(IN2[2]), .EN(w3_b2_C), .ENB(w3_b2_D), .Z(w3_b2_Y));
+  rm_dice w3_b3_dice (.WL(WL3), .BL1(BL1[3]), .nBL1(nBL1[3]), .BL2(BL2[3]), .nBL2(nBL2[3]), .A(w3_b3_A), .B(w3_b3_B), .C(w3_b3_C), .D(w3_b3_D));
+  rm_trinv_1 w3_b3_x1 (.A(IN1[3]), .EN(w3_b3_B), .ENB(w3_b3_A), .Z(w3_b3_Y));
+  rm_trinv_1 w3_b3_x2 (.A(IN2[3]), .EN(w3_b3_C), .ENB(w3_b3_D), .Z(w3_b3_Y));
+  rm_dice w3_b4_dice (.WL(WL3), .BL1(BL1[4]), .nBL1(nBL1[4]), .BL2(BL2[4]), .nBL2(nBL2[4]), .A(w3_b4_A), .B(w3_b4_B), .C(w3_b4_C), .D(w3_b4_D));
+  rm_trinv_1 w3_b4_x1 (.A(IN1[4]), .EN(w3_b4_B), .ENB(w3_b4_A), .Z(w3_b4_Y));
+  rm_trinv_1 w3_b4_x2 (.A(IN2[4]), .EN(w3_b4_C), .ENB(w3_b4_D), .Z(w3_b4_Y));
+  rm_dice w3_b5_dice (.WL(WL3), .BL1(BL1[5]), .nBL1(nBL1[5]), .BL2(BL2[5]), .nBL2(nBL2[5]), .A(w3_b5_A), .B(w3_b5_B), .C(w3_b5_C), .D(w3_b5_D));
+  rm_trinv_1 w3_b5_x1 (.A(IN1[5]), .EN(w3_b5_B), .ENB(w3_b5_A), .Z(w3_b5_Y));
+  rm_trinv_1 w3_b5_x2 (.A(IN2[5]), .EN(w3_b5_C), .ENB(w3_b5_D), .Z(w3_b5_Y));
+  rm_dice w3_b6_dice (.WL(WL3), .BL1(BL1[6]), .nBL1(nBL1[6]), .BL2(BL2[6]), .nBL2(nBL2[6]), .A(w3_b6_A), .B(w3_b6_B), .C(w3_b6_C), .D(w3_b6_D));
+  rm_trinv_1 w3_b6_x1 (.A(IN1[6]), .EN(w3_b6_B), .ENB(w3_b6_A), .Z(w3_b6_Y));
+  rm_trinv_1 w3_b6_x2 (.A(IN2[6]), .EN(w3_b6_C), .ENB(w3_b6_D), .Z(w3_b6_Y));
+  rm_dice w3_b7_dice (.WL(WL3), .BL1(BL1[7]), .nBL1(nBL1[7]), .BL2(BL2[7]), .nBL2(nBL2[7]), .A(w3_b7_A), .B(w3_b7_B), .C(w3_b7_C), .D(w3_b7_D));
+  rm_trinv_1 w3_b7_x1 (.A(IN1[7]), .EN(w3_b7_B), .ENB(w3_b7_A), .Z(w3_b7_Y));
+  rm_trinv_1 w3_b7_x2 (.A(IN2[7]), .EN(w3_b7_C), .ENB(w3_b7_D), .Z(w3_b7_Y));
+  rm_nand4_2 w3_nand4_0 (.A(w3_b0_Y), .B(w3_b1_Y), .C(w3_b2_Y), .D(w3_b3_Y), .Y(w3_nibble0));
+  rm_nand4_2 w3_nand4_1 (.A(w3_b4_Y), .B(w3_b5_Y), .C(w3_b6_Y), .D(w3_b7_Y), .Y(w3_nibble1));
+  rm_nor2_2 w3_nor2 (.A(w3_nibble0), .B(w3_nibble1), .Y(MATCH3));
+
+  // no compact word matches
+  rm_nor2_1 miss_nor2 (.A(MATCH2), .B(MATCH3), .Y(MISS));
 endmodule

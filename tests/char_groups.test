@@ -494,7 +494,7 @@ if {[auto_execok ngspice] eq ""} {
     error "ngspice is not on PATH"
 }
 set disables {}
-foreach {cell name deck level} [list $group1 B_Y_three_state_disable group1_disable.sp 1.60 \
+foreach {cell name deck level} [list $group1 B_Y_three_state_disable group1_disable.sp 1.65 \
         $group2 D_Y_three_state_disable group2_disable.sp 0.08] {
     dict set cell grid slews {0.04}
     dict set cell grid loads {0.006}

@@ -10,7 +10,7 @@ file mkdir $scratch
 
 set trinv [char::describe::load rm_trinv_1]
 set dice [char::describe::load rm_dice]
-set group [char::describe::load rm_group1]
+set half [char::describe::read [file join $root tests cases char cells no_logic.tcl] no_logic]
 set corner [char::corners::find [file join $root signoff rugged_match.limits.toml] tt]
 
 # Made-up tables, linear in slew (ns) and load (pF) over the cell's own grid, so that
@@ -140,11 +140,11 @@ test char-slew-6 {the enable and bit lines of a latch stop at the lesser of grid
 
 test char-slew-7 {a cell with no logic carries no limit, nor does a library of such cells} -body {
     set result {}
-    foreach pin {WL IN1 B Y} {
-        lappend result [char::liberty::SlewLimit $group $pin]
+    foreach pin {EN S Y} {
+        lappend result [char::liberty::SlewLimit $half $pin]
     }
-    lappend result [char::liberty::DefaultLimit [list $group]]
-} -result {{} {} {} {} {}}
+    lappend result [char::liberty::DefaultLimit [list $half]]
+} -result {{} {} {} {}}
 
 test char-slew-8 {an empty grid fails} -body {
     char::liberty::SlewLimit [regrid $trinv empty {}] A

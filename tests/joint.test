@@ -244,7 +244,7 @@ proc simulate {name deck} {
     set folder [file join $scratch $name]
     file mkdir $folder
     set includes {}
-    foreach cell {rm_group1 rm_group2 rm_nand4_1} {
+    foreach cell {rm_group1 rm_group2 rm_nand4_2} {
         lappend includes ".include [file join $root cells $cell.cdl]"
     }
     lappend includes ".include [kitcells {sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__nand4_1}]"

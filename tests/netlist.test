@@ -42,17 +42,17 @@ test netlist-1 {the committed netlist is the generated one} -body {
     expr {$status == 0 && [slurp $path] eq [slurp flow/rm_cam.v]}
 } -result 1
 
-test netlist-2 {every cell of both words, once for each bit; word 1 takes the interleave list's combine} -body {
+test netlist-2 {every cell of the three words, once for each bit; words 1 and 3 take the interleave list's combine, and MISS one more rm_nor2_1} -body {
     set text [slurp flow/rm_cam.v]
     lmap cell {rm_group1 rm_group2 rm_dice rm_trinv_1 rm_nand4_1 rm_nand4_2 rm_nor2_1 rm_nor2_2} {
         regexp -all -line "^  $cell " $text
     }
-} -result {8 8 8 16 2 2 1 1}
+} -result {8 8 16 32 2 4 2 2}
 
 test netlist-3 {each match node has two three-state drivers and one NAND4 input} -body {
     set text [slurp flow/rm_cam.v]
     set counts {}
-    foreach word {w1 w2} {
+    foreach word {w1 w2 w3} {
         for {set bit 0} {$bit < 8} {incr bit} {
             lappend counts [regexp -all "\\(${word}_b${bit}_Y\\)" $text]
         }

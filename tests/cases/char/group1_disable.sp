@@ -28,7 +28,7 @@ vd d 0 pwl(0 1.8 966.667p 1.8 1033.333p 0)
 .option method=gear reltol=1e-4
 .tran 0.1p 3n 0 0.5p
 
-* Y stands at 1.60 V against the pull, so a tenth of vdd lower is 1.42 V
+* Y stands at 1.65 V against the pull, so a tenth of vdd lower is 1.47 V
 .meas tran origin find v(y) at=0.9n
-.meas tran disable trig v(b) val=0.9 fall=1 targ v(y) val=1.42 fall=1
+.meas tran disable trig v(b) val=0.9 fall=1 targ v(y) val=1.47 fall=1
 .end

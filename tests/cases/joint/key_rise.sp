@@ -1,7 +1,7 @@
 * stored 0, IN1 falling and IN2 rising, Y rising: one key-to-Y delay and the energy of that key edge at tt
 xg1 0 0 vhi in1 0 vpwr b d y rm_group1
 xg2 0 0 vhi in2 0 vpwr b d y rm_group2
-xn y vhi vhi vhi 0 0 vhi vhi ny rm_nand4_1
+xn y vhi vhi vhi 0 0 vhi vhi ny rm_nand4_2
 cy y 0 1.9f
 cb b 0 1.9f
 cd d 0 1.9f
