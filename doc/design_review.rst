@@ -8,8 +8,11 @@ set of cases (S-1 to S-5) came later from another reading of the plan and the
 specification; each was checked with the shortest simulation or arithmetic
 that shows it. S-6 and S-7 came from a second simulation of the landed
 rm_dice and from a trial edit of the track table, and S-8 and S-9 from the
-first routed block. Where a part is not built yet, the covering test names the
-part that will bring it, and the case stands on signoff/pending until then.
+first routed block. DR-11 to DR-15 came from the review of the change that
+puts a resized search path before the word, and S-10 to S-13 from a review
+of the landed block and views at the start of part 3. Where a part is not
+built yet, the covering test names the part that will bring it, and the
+case stands on signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -216,3 +219,91 @@ part that will bring it, and the case stands on signoff/pending until then.
        check (pending row signoff:lef_cover).
      - lefcover-1 in the unit tests (the old LEF fails with 0.385475 um2);
        ``make cover`` on every row cell
+   * - DR-11
+     - A path bench that sets the whole word's leakage against the
+       reference's path cells only reads about 5, since the eight edfxtp_1
+       are four fifths of the reference's leakage, and no storage size
+       could meet the locked leakage row.
+     - high
+     - Delay is compared stage against stage, leakage whole word against
+       the whole extracted reference with its flip-flops.
+     - the path bench (spec row path_leakage_ratio: 0.570 at tt, 0.429 at
+       ss); path-deck-5 in tests/path.test, which holds the reference's
+       leakage within a factor of 2 of the kit's Liberty sum of its 19
+       cells (1.59 times) and shows that the path cells alone would miss
+       by a factor of 8
+   * - DR-12
+     - With the key next to Y, the transmission-gate variant's tie between
+       the middle nodes joins VPWR to VGND through both enables of an
+       enabled half, and MATCH of rm_word8_tg sticks at 0.
+     - high
+     - rm_tgxor_half is its own layout with the key devices at the rails.
+     - logic on rm_word8_tg and the seu_tg bench (part 1b; pending rows
+       cell:rm_tgxor_half and bench:seu_tg)
+   * - DR-13
+     - A group Liberty with a function but judged only by a bench leaves its
+       logic unchecked, and a lone group with WL = 1 writing A = 0 drives
+       Y while B = 0.
+     - high
+     - A lone group is a three-state inverter under legal WL = 0 and
+       B = D, characterised alone; the joint bench checks a joined pair.
+     - signoff logic and arcs on rm_group1 and rm_group2 in ``make test``;
+       tests/char_groups.test; the joint bench (row joint_failures)
+   * - DR-14
+     - Planting swapped_key before the word's Liberty makes it fail at
+       landing, since the word's logic item already fails without one.
+     - medium
+     - swapped_key comes with the word's Liberty. A storage resize in part 3
+       needs the joint bench's write and a strike trial first.
+     - fault:swapped_key stays pending (part 4). The storage half is
+       unchanged at the search-path landing, so no strike trial was due.
+   * - DR-15
+     - 18 of the plan's 28 minutes on 8 cores were ngspice-bound, about 83
+       minutes on 2 cores.
+     - high
+     - ngspice-bound work is held to 11 minutes on 8 cores, and a landing
+       must stay within 50 minutes on 2 cores.
+     - CI wall time in the README, on 8 cores and on 2 with taskset
+   * - S-10
+     - The search path was slower than the reference's: on extracted cells
+       with the combined models the word as drawn took 1.127 times the
+       reference's worst key-to-MATCH delay at tt and 1.124 at ss. Its
+       XNOR half rose through two 0.75 um pull-ups with the key at the
+       rail, and the NAND4 and NOR2 pulled down through one finger.
+     - high
+     - The XNOR half has its key next to Y and 1.0 um pull-ups, and the word
+       takes rm_nand4_2 and rm_nor2_2, with two pull-down fingers an input.
+       The pull-downs of the XNOR half stay 0.42 um, since 0.65 um added
+       174 pA at ss.
+     - the path bench in ``make test`` (spec row path_delay_ratio: 0.854 at
+       tt, 0.848 at ss); the goal of 0.8 is a pending row
+   * - S-11
+     - STA saw no search path in the soft word: the groups had no arcs, so
+       ``report_checks -from IN1[0] -to MATCH1`` printed "No paths found",
+       MATCH1 was unconstrained and the flow's worst slack covered word 2
+       only.
+     - high
+     - The groups' Liberty gives them a three-state function with key and
+       enable arcs (DR-13).
+     - tools/search_paths.tcl in ``make block`` on the routed netlist with
+       its SPEF, which fails when a key reaches no MATCH;
+       search_paths-2 (groups whose key arcs start elsewhere fail);
+       char-groups-31 and 32
+   * - S-12
+     - A generator drew whatever widths the track table gave: rm_nand4_1
+       with n at 0.42 um came out with met1.2 and met1.4 errors and Y's n
+       contact unconnected.
+     - medium
+     - Every generator draws each device type at one width and stops, naming
+       the entry, the device and the width, when the table gives another.
+     - tests/generators.test, one grid step either side of every width of
+       the six generators, and the 0.42 um case
+   * - S-13
+     - The Liberty had no max_transition, so an rm_trinv_1 driven with
+       1.4 ns into 60 fF rose in 1.76 ns, outside its tables, with no report
+       from STA or the resizer.
+     - medium
+     - Every pin carries a max_transition equal to the largest slew of its
+       tables, and the library a default_max_transition.
+     - char-slew-12 to 15 in tests/char_slew.test, which run OpenSTA on
+       that case and on either side of the limit
