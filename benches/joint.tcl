@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char results.tcl]
+source [file join $root benches log.tcl]
 
 namespace eval joint {
     # Writes in deck order with the bit each one stores, read after WL falls and
@@ -71,35 +72,8 @@ proc joint::measures {} {
 
 # Values by name from an ngspice log, with every check exactly once
 proc joint::read {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set lines [split [::read $channel] \n]
-    close $channel
-
     set expected [dict keys [checks]]
-    set wanted [concat $expected [measures]]
-    set values [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$} $line -> name rest]} {
-            continue
-        }
-        if {$name ni $wanted && ![IsCheck $name]} {
-            continue
-        }
-        # meas appends its trig and targ or from and to times
-        if {![regexp {^\s*(\S+)((\s+[a-z]+=\s*\S+)*)\s*$} $rest -> text]} {
-            error "$path:$number: cannot read \"[string trim $line]\""
-        }
-        set value [char::results::Value $text "$path:$number $name"]
-        if {[dict exists $values $name]} {
-            error "$path:$number: $name printed twice"
-        }
-        dict set values $name $value
-    }
+    set values [bench::values $path [list joint::Wanted [concat $expected [measures]]]]
 
     set found 0
     set unknown {}
@@ -114,21 +88,15 @@ proc joint::read {path} {
     if {[llength $unknown]} {
         error "$path: $found checks where [llength $expected] were expected, unknown [join $unknown {, }]"
     }
-    set missing [Missing $values $expected]
+    set missing [bench::missing $values $expected]
     if {[llength $missing]} {
         error "$path: no value for [join $missing {, }]"
     }
     return $values
 }
 
-proc joint::Missing {values names} {
-    set result {}
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            lappend result $name
-        }
-    }
-    return $result
+proc joint::Wanted {wanted name} {
+    return [expr {$name in $wanted || [IsCheck $name]}]
 }
 
 # Checks that miss their rail, as name, level and expected rail
@@ -182,22 +150,11 @@ proc joint::energy {values stage edge vdd} {
     return [expr {$vdd * ($charge - $leakage)}]
 }
 
-proc joint::Environment {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
 proc joint::main {} {
     variable supply
     variable edges
-    set vdd [Environment SIGNOFF_VDD]
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "SIGNOFF_VDD \"$vdd\" is not a voltage"
-    }
-    set path [file join [Environment SIGNOFF_DIR] run.log]
+    set vdd [bench::vdd]
+    set path [file join [bench::environment SIGNOFF_DIR] run.log]
     set values [read $path]
 
     # Wrong levels are listed before any other fault stops the run, to help find it
@@ -207,7 +164,7 @@ proc joint::main {} {
         puts [format "wrong: %s at %.4f V, expected %.4f V" $name $value $target]
     }
     char::results::log $path
-    set missing [Missing $values [measures]]
+    set missing [bench::missing $values [measures]]
     if {[llength $missing]} {
         error "$path: no value for [join $missing {, }]"
     }

@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char results.tcl]
+source [file join $root benches log.tcl]
 source [file join $root benches path_deck.tcl]
 
 namespace eval path {
@@ -62,44 +63,17 @@ proc path::measures {} {
 
 # Values by name from an ngspice log; every name the bench needs exactly once
 proc path::read {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set lines [split [::read $channel] \n]
-    close $channel
-
     set wanted [concat [dict keys [checks]] [measures]]
-    set values [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$} $line -> name rest]} {
-            continue
-        }
-        if {$name ni $wanted} {
-            continue
-        }
-        # meas appends its trig and targ times
-        if {![regexp {^\s*(\S+)((\s+[a-z]+=\s*\S+)*)\s*$} $rest -> text]} {
-            error "$path:$number: cannot read \"[string trim $line]\""
-        }
-        set value [char::results::Value $text "$path:$number $name"]
-        if {[dict exists $values $name]} {
-            error "$path:$number: $name printed twice"
-        }
-        dict set values $name $value
-    }
-    set missing {}
-    foreach name $wanted {
-        if {![dict exists $values $name]} {
-            lappend missing $name
-        }
-    }
+    set values [bench::values $path [list path::Wanted $wanted]]
+    set missing [bench::missing $values $wanted]
     if {[llength $missing]} {
         error "$path: no value for [join [lrange $missing 0 9] {, }][expr {[llength $missing] > 10 ? " and [expr {[llength $missing] - 10}] more" : ""}]"
     }
     return $values
+}
+
+proc path::Wanted {wanted name} {
+    return [expr {$name in $wanted}]
 }
 
 # Levels off their rail, as name, level and expected rail
@@ -155,22 +129,11 @@ proc path::leakage {values side} {
     return [expr {$total / $count}]
 }
 
-proc path::Environment {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
 proc path::main {} {
     variable supply
     variable sides
-    set vdd [Environment SIGNOFF_VDD]
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "SIGNOFF_VDD \"$vdd\" is not a voltage"
-    }
-    set path [file join [Environment SIGNOFF_DIR] run.log]
+    set vdd [bench::vdd]
+    set path [file join [bench::environment SIGNOFF_DIR] run.log]
     char::results::log $path
     set values [read $path]
     set level [dict get $values supply_v]
