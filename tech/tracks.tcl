@@ -53,7 +53,7 @@ namespace eval tracks {
     variable edge_li 0.085
     variable edge_met1 0.07
 
-    # device sizes (width), every length gate_length
+    # device sizes (width of one finger), every length gate_length
     variable sizes [dict create \
         rm_trinv_1 {n 0.42 p 0.75} \
         rm_dice {n 0.42 p 0.42} \
