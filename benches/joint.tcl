@@ -102,15 +102,7 @@ proc joint::Wanted {wanted name} {
 # Checks that miss their rail, as name, level and expected rail
 proc joint::judge {values vdd} {
     variable rail
-    set wrong {}
-    foreach {name level} [checks] {
-        set value [dict get $values $name]
-        set target [expr {$level * $vdd}]
-        if {abs($value - $target) > $rail * $vdd} {
-            lappend wrong [list $name $value $target]
-        }
-    }
-    return $wrong
+    return [bench::off_rail $values [checks] $vdd $rail]
 }
 
 # A delay past its edge's window was measured on a later edge

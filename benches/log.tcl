@@ -44,6 +44,20 @@ proc bench::missing {values names} {
     return $result
 }
 
+# Levels further than rail times vdd from the rail they must sit on, as
+# name, level and expected rail; checks holds each name with its rail, 0 or 1
+proc bench::off_rail {values checks vdd rail} {
+    set wrong {}
+    foreach {name level} $checks {
+        set value [dict get $values $name]
+        set target [expr {$level * $vdd}]
+        if {abs($value - $target) > $rail * $vdd} {
+            lappend wrong [list $name $value $target]
+        }
+    }
+    return $wrong
+}
+
 proc bench::environment {name} {
     global env
     if {![info exists env($name)] || $env($name) eq ""} {

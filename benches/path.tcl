@@ -79,15 +79,7 @@ proc path::Wanted {wanted name} {
 # Levels off their rail, as name, level and expected rail
 proc path::judge {values vdd} {
     variable rail
-    set wrong {}
-    foreach {name level} [checks] {
-        set value [dict get $values $name]
-        set target [expr {$level * $vdd}]
-        if {abs($value - $target) > $rail * $vdd} {
-            lappend wrong [list $name $value $target]
-        }
-    }
-    return $wrong
+    return [bench::off_rail $values [checks] $vdd $rail]
 }
 
 # Worst delay of a side, over the edges whose name matches, as {seconds name}
