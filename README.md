@@ -375,8 +375,8 @@ On the same netlist and SPEF, `report_checks -from IN1[0] -to MATCH1`
 reports IN1[0], its buf_2, w1_b0_g1, w1_nand4_0, w1_nor2 and the output
 buffer, arriving at 1.797 ns with 2.203 ns of slack.
 
-Figures from the same run, alone on the machine, with signoff's routed
-check after it:
+Figures from the same run, with only short OpenSTA runs beside it, and
+signoff's routed check after it:
 
 | Figure | Value |
 |---|---|
