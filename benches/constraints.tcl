@@ -103,36 +103,54 @@ proc constraints::Pin {cell name} {
     error "Liberty cell [lindex $cell 1] has no pin $name"
 }
 
-# Value and slews at the first entry, index 0, of each axis
-proc constraints::Point {library table scale} {
+# Value and slews at the first or last entry of every axis
+proc constraints::Point {library table scale at} {
     set name [lindex $table 1 0]
     set templates [char::liberty::children $library lu_table_template $name]
     if {[llength $templates] != 1} {
         error "Liberty has no single table template $name"
     }
     set template [lindex $templates 0]
-    set value [lindex [char::liberty::values $table] 0 0]
-    if {![string is double -strict $value]} {
-        error "Liberty [lindex $table 0] table has no first value"
-    }
-    set result [dict create value [expr {$value * $scale}]]
+    set rows [char::liberty::values $table]
+    set result {}
+    set sizes {}
     foreach axis {1 2} {
         if {![char::liberty::has $template variable_$axis]} {
             continue
         }
         set variable [char::liberty::attribute $template variable_$axis]
         set index [expr {[char::liberty::has $table index_$axis] ? $table : $template}]
-        set first [string trim [lindex [split [join [char::liberty::attribute $index index_$axis] ,] ,] 0]]
-        if {![string is double -strict $first]} {
-            error "Liberty [lindex $table 0] index_$axis \"$first\" is not a number"
+        set entries [lmap entry [split [join [char::liberty::attribute $index index_$axis] ,] ,] {string trim $entry}]
+        set entry [lindex $entries [dict get {first 0 last end} $at]]
+        if {![string is double -strict $entry]} {
+            error "Liberty [lindex $table 0] index_$axis \"$entry\" is not a number"
         }
+        lappend sizes [llength $entries]
         switch -- $variable {
-            related_pin_transition {dict set result related [expr {$first * $scale}]}
-            constrained_pin_transition {dict set result constrained [expr {$first * $scale}]}
+            related_pin_transition {dict set result related [expr {$entry * $scale}]}
+            constrained_pin_transition {dict set result constrained [expr {$entry * $scale}]}
             default {error "Liberty template $name has variable $variable"}
         }
     }
+
+    # One row for a table of one axis, a row for each index_1 entry for two
+    if {[llength $sizes] == 1} {
+        set shape [list 1 [lindex $sizes 0]]
+    } else {
+        set shape $sizes
+    }
+    if {[llength $rows] != [lindex $shape 0] || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1
+            || [llength [lindex $rows 0]] != [lindex $shape 1]} {
+        error "Liberty [lindex $table 0] table does not match its [join $sizes { by }] index"
+    }
+    set place [dict get {first 0 last end} $at]
+    set row [expr {[llength $sizes] == 1 ? 0 : $place}]
+    dict set result value [expr {[lindex $rows $row $place] * $scale}]
     return $result
+}
+
+proc constraints::Slews {constraint} {
+    return [list [dict get $constraint related] [expr {[dict exists $constraint constrained] ? [dict get $constraint constrained] : ""}]]
 }
 
 proc constraints::Timing {pin related type} {
@@ -164,59 +182,71 @@ proc constraints::Constraints {library name description} {
     set scale [TimeUnit $library]
     set cell [Cell $library $name]
     set write [dict get $description write]
-
-    # Setup and hold
+    set wl [Pin $cell $write]
     set constraints {}
     set missing {}
-    foreach pin [concat {*}[dict get $description pairs]] {
-        foreach kind {setup hold} {
-            set timings [Timing [Pin $cell $pin] $write ${kind}_falling]
-            if {[llength $timings] > 1} {
-                error "$name $pin has [llength $timings] ${kind}_falling groups on $write"
-            }
-            foreach edge {rise fall} {
-                set tables [char::liberty::children [lindex $timings 0] ${edge}_constraint]
-                if {[llength $timings] == 0 || [llength $tables] != 1} {
-                    lappend missing "$kind $pin $edge"
-                    continue
+    foreach at {first last} {
+        # Setup and hold
+        set found {}
+        foreach pin [concat {*}[dict get $description pairs]] {
+            foreach kind {setup hold} {
+                set timings [Timing [Pin $cell $pin] $write ${kind}_falling]
+                if {[llength $timings] > 1} {
+                    error "$name $pin has [llength $timings] ${kind}_falling groups on $write"
                 }
-                set point [Point $library [lindex $tables 0] $scale]
-                foreach axis {related constrained} {
-                    if {![dict exists $point $axis]} {
-                        error "$name $pin $kind $edge table has no $axis pin transition"
+                foreach edge {rise fall} {
+                    set tables [char::liberty::children [lindex $timings 0] ${edge}_constraint]
+                    if {[llength $timings] == 0 || [llength $tables] != 1} {
+                        if {$at eq "first"} {
+                            lappend missing "$kind $pin $edge"
+                        }
+                        continue
                     }
+                    set point [Point $library [lindex $tables 0] $scale $at]
+                    foreach axis {related constrained} {
+                        if {![dict exists $point $axis]} {
+                            error "$name $pin $kind $edge table has no $axis pin transition"
+                        }
+                    }
+                    lappend found [dict merge $point [dict create kind $kind pin $pin edge $edge at $at]]
                 }
-                lappend constraints [dict merge $point [dict create kind $kind pin $pin edge $edge]]
             }
         }
-    }
 
-    # The pulse as a table or an attribute; the attribute takes the WL slew of the first setup
-    set wl [Pin $cell $write]
-    set pulses {}
-    foreach timing [Timing $wl "" min_pulse_width] {
-        foreach table [char::liberty::children $timing rise_constraint] {
-            set point [Point $library $table $scale]
-            if {![dict exists $point related]} {
-                if {![dict exists $point constrained]} {
-                    error "$name $write min_pulse_width table has no transition index"
+        # The pulse as a table or an attribute; the attribute takes the WL slew of the first setup
+        set pulses {}
+        foreach timing [Timing $wl "" min_pulse_width] {
+            foreach table [char::liberty::children $timing rise_constraint] {
+                set point [Point $library $table $scale $at]
+                if {![dict exists $point related]} {
+                    if {![dict exists $point constrained]} {
+                        error "$name $write min_pulse_width table has no transition index"
+                    }
+                    dict set point related [dict get $point constrained]
                 }
-                dict set point related [dict get $point constrained]
+                lappend pulses $point
             }
-            lappend pulses $point
         }
-    }
-    if {[char::liberty::has $wl min_pulse_width_high]} {
-        set value [expr {[Number $wl min_pulse_width_high] * $scale}]
-        set related [expr {[llength $constraints] ? [dict get [lindex $constraints 0] related] : 0}]
-        lappend pulses [dict create value $value related $related]
-    }
-    if {[llength $pulses] == 0} {
-        lappend missing "pulse $write"
-    } elseif {[llength [lsort -unique -real [lmap pulse $pulses {dict get $pulse value}]]] > 1} {
-        error "$name gives [llength $pulses] different min pulse widths on $write"
-    } else {
-        lappend constraints [dict merge [lindex $pulses 0] [dict create kind pulse pin $write edge rise]]
+        if {[char::liberty::has $wl min_pulse_width_high]} {
+            set value [expr {[Number $wl min_pulse_width_high] * $scale}]
+            set related [expr {[llength $found] ? [dict get [lindex $found 0] related] : 0}]
+            lappend pulses [dict create value $value related $related]
+        }
+        if {[llength $pulses] == 0} {
+            if {$at eq "first"} {
+                lappend missing "pulse $write"
+            }
+        } elseif {[llength [lsort -unique -real [lmap pulse $pulses {dict get $pulse value}]]] > 1} {
+            error "$name gives [llength $pulses] different min pulse widths on $write"
+        } else {
+            lappend found [dict merge [lindex $pulses 0] [dict create kind pulse pin $write edge rise at $at]]
+        }
+
+        # A table of one entry a side has its last point on its first
+        if {$at eq "last" && [lmap constraint $found {Slews $constraint}] eq [lmap constraint $constraints {Slews $constraint}]} {
+            break
+        }
+        lappend constraints {*}$found
     }
     if {[llength $missing]} {
         error "$name lacks [join $missing {, }]"
@@ -239,10 +269,13 @@ proc constraints::short {value} {
     return [expr {$value - max($shortfall * abs($value), $floor)}]
 }
 
-# Straight ramps timed at the input threshold
+# Straight ramps timed at the input threshold. An edge that starts before the one ahead of it
+# ends turns where the two ramps cross, as a narrow WL pulse on slow ramps never reaches the
+# rail; the characteriser's searches draw such a pulse the same way.
 proc constraints::waveform {name level vdd thresholds edges} {
     set points [list 0 [expr {$level * $vdd}]]
     set previous 0
+    set began -1
     foreach edge $edges {
         lassign $edge time direction slew
         if {$level == ($direction eq "rise")} {
@@ -251,12 +284,26 @@ proc constraints::waveform {name level vdd thresholds edges} {
         set full [expr {$slew * [dict get $thresholds $direction ramp]}]
         set share [dict get $thresholds $direction input]
         set start [expr {$time - $full * ($direction eq "rise" ? $share : 1 - $share)}]
-        if {$start <= $previous} {
-            error "edges of $name overlap: one starts at [Picoseconds $start] ps, before [Picoseconds $previous] ps"
-        }
         set level [expr {$direction eq "rise"}]
-        set previous [expr {$start + $full}]
-        lappend points $start [expr {(1 - $level) * $vdd}] $previous [expr {$level * $vdd}]
+        set end [expr {$start + $full}]
+        if {$start <= $began} {
+            error "edges of $name overlap: one starts at [Picoseconds $start] ps, not after the one before it at [Picoseconds $began] ps"
+        }
+        if {$start < $previous} {
+            # Both ramps run from the same rail towards the other, so they cross where their
+            # shares of the swing add up to one
+            set before [expr {$previous - $began}]
+            set turn [expr {($before * $start + $full * $began + $before * $full) / ($before + $full)}]
+            set share [expr {($turn - $began) / $before}]
+            set peak [expr {$level ? (1 - $share) * $vdd : $share * $vdd}]
+            lset points end-1 $turn
+            lset points end $peak
+            lappend points $end [expr {$level * $vdd}]
+        } else {
+            lappend points $start [expr {(1 - $level) * $vdd}] $end [expr {$level * $vdd}]
+        }
+        set began $start
+        set previous $end
     }
     return [dict create points $points end $previous]
 }
@@ -265,8 +312,8 @@ proc constraints::Edge {level} {
     return [expr {$level ? "rise" : "fall"}]
 }
 
-# Edges of every line in one run
-proc constraints::run {description constraint value data width thresholds} {
+# Edges of every line in one run, with the pair under test late alone or all lines late together
+proc constraints::run {description constraint value data width thresholds {lines pair}} {
     variable gap
     set kind [dict get $constraint kind]
     set wl [dict get $description write]
@@ -280,24 +327,27 @@ proc constraints::run {description constraint value data width thresholds} {
     }
     set space [expr {$gap + $longest}]
 
-    # Pair under test
-    set moving {}
+    # Pairs that move late
+    set late {}
     set lead 0
     if {$kind eq "pulse"} {
         set width $value
     } else {
         foreach pair [dict get $description pairs] {
-            if {[dict get $constraint pin] in $pair} {
-                set moving $pair
+            if {[dict get $constraint pin] in $pair || $lines eq "all"} {
+                lappend late $pair
             }
+        }
+        if {[llength $late] == 0 || $lines ni {pair all}} {
+            error "no late lines for [Label $constraint] with \"$lines\""
         }
         set lead [expr {$kind eq "setup" ? $value : -$value}]
     }
 
     # WL high from the start writes the old value
     set first $space
-    set lines [expr {$first + $space}]
-    set fall [expr {$lines + $space + max($width, $lead)}]
+    set steady [expr {$first + $space}]
+    set fall [expr {$steady + $space + max($width, $lead)}]
     set change [expr {$fall - $lead}]
     set edges [dict create $wl [list [list $first fall $wlslew] [list [expr {$fall - $width}] rise $wlslew] [list $fall fall $wlslew]]]
 
@@ -309,17 +359,17 @@ proc constraints::run {description constraint value data width thresholds} {
             set after [expr {$true ? $data : $old}]
             dict set initial $line $before
             set list {}
-            if {$kind ne "setup" || $pair ne $moving} {
-                lappend list [list $lines [Edge $after] $lineslew]
+            if {$kind ne "setup" || $pair ni $late} {
+                lappend list [list $steady [Edge $after] $lineslew]
             }
-            if {$pair eq $moving} {
+            if {$pair in $late} {
                 set target [expr {$kind eq "setup" ? $after : $before}]
                 lappend list [list $change [Edge $target] $lineslew]
             }
             dict set edges $line $list
         }
     }
-    return [dict create initial $initial edges $edges data $data]
+    return [dict create initial $initial edges $edges data $data lines [expr {$kind eq "pulse" ? "all" : $lines}]]
 }
 
 # Stored values a constraint writes: setup writes the level its edge brings, hold the
@@ -335,26 +385,34 @@ proc constraints::written {description constraint} {
     return [expr {$kind eq "setup" ? $after : !$after}]
 }
 
-# The runs of each constraint: stated and short, at both data values for the pulse. Setup
-# and hold take a WL pulse of the stated width, the narrowest allowed and the worst for hold.
+# The runs of each constraint: stated and short, with its pair late alone and with all lines
+# late together, at both data values for the pulse. Setup and hold take a WL pulse of the
+# stated width at the same point, the narrowest allowed and the worst for hold.
 proc constraints::runs {description constraints thresholds} {
+    set widths {}
     foreach constraint $constraints {
         if {[dict get $constraint kind] eq "pulse"} {
-            set width [dict get $constraint value]
+            dict set widths [dict get $constraint at] [dict get $constraint value]
         }
     }
     set result {}
     set index 0
     foreach constraint $constraints {
-        set values [written $description $constraint]
-        foreach data $values {
-            foreach at {stated short} {
-                set value [dict get $constraint value]
-                if {$at eq "short"} {
-                    set value [short $value]
+        set at [dict get $constraint at]
+        if {![dict exists $widths $at]} {
+            error "no pulse width at the $at point for [Label $constraint]"
+        }
+        set modes [expr {[dict get $constraint kind] eq "pulse" ? "all" : {pair all}}]
+        foreach lines $modes {
+            foreach data [written $description $constraint] {
+                foreach where {stated short} {
+                    set value [dict get $constraint value]
+                    if {$where eq "short"} {
+                        set value [short $value]
+                    }
+                    set run [run $description $constraint $value $data [dict get $widths $at] $thresholds $lines]
+                    lappend result [dict merge $run [dict create constraint $constraint index $index at $where value $value]]
                 }
-                set run [run $description $constraint $value $data $width $thresholds]
-                lappend result [dict merge $run [dict create constraint $constraint index $index at $at value $value]]
             }
         }
         incr index
@@ -525,34 +583,37 @@ proc constraints::judge {description runs results vdd} {
     set number 0
     foreach run $runs {
         set constraint [dict get $run constraint]
-        set key [list [dict get $run index] [Label $constraint]]
+        set key [list [dict get $run index] [Label $constraint] [Slews $constraint]]
         set data [dict get $run data]
         if {[catch {outcome $description $data [dict get $results $number] $vdd} outcome]} {
             error "run $number: $outcome"
         }
-        dict lappend outcomes $key [list [dict get $run at] $data [dict get $run value] $outcome]
+        dict lappend outcomes $key [list [dict get $run at] [dict get $run lines] $data [dict get $run value] $outcome]
         incr number
     }
     set failures 0
     dict for {key list} $outcomes {
+        lassign $key index label slews
         set stated {}
         set short {}
+        set cases [dict create]
         foreach entry $list {
-            lassign $entry at data value outcome
+            lassign $entry at lines data value outcome
             lappend $at [expr {$outcome eq "stored"}]
-            dict set cases $data $at [list $value $outcome]
+            dict set cases [list $lines $data] $at [list $value $outcome]
         }
         set reasons [verdict $stated $short]
         if {[llength $reasons]} {
             incr failures
         }
-        dict for {data pair} $cases {
+        set slews [join [lmap slew $slews {if {$slew eq ""} continue; Picoseconds $slew}] /]
+        dict for {case pair} $cases {
+            lassign $case lines data
             lassign [dict get $pair stated] value atstated
             lassign [dict get $pair short] shortvalue atshort
-            lappend rows [list [lindex $key 1] $data [Picoseconds $value] [Word $atstated] \
+            lappend rows [list $label $slews $lines $data [Picoseconds $value] [Word $atstated] \
                 [Picoseconds $shortvalue] [Word $atshort] [expr {[llength $reasons] ? [join $reasons {; }] : "ok"}]]
         }
-        unset cases
     }
     return [dict create rows $rows failures $failures]
 }
@@ -562,7 +623,7 @@ proc constraints::Word {outcome} {
 }
 
 proc constraints::table {rows} {
-    set head {constraint writes {stated ps} {at stated} {short ps} {at short} result}
+    set head {constraint {slews ps} late writes {stated ps} {at stated} {short ps} {at short} result}
     set widths {}
     foreach column $head {
         lappend widths [string length $column]
@@ -654,7 +715,7 @@ proc constraints::main {arguments} {
         }
         set results [results $log [llength $runs] [dict size [dict get $data loads]]]
         set judged [judge $description $runs $results $vdd]
-        puts "$name at [Environment SIGNOFF_CORNER], [file tail $liberty], table index 0 on both axes"
+        puts "$name at [Environment SIGNOFF_CORNER], [file tail $liberty], first and last table entry on every axis"
         puts [rule]
         puts [table [dict get $judged rows]]
         puts ""

@@ -22,12 +22,15 @@ close $channel
 set netlist [file join $root cells rm_dice.cdl]
 set description [dict get $constraints::cells rm_dice]
 
-# Test Liberty at tt, 30 fF on each node: the hand netlist stores at each value and not 30% short
-set defaults {load 0.03 pulse 0.3}
+# Test Liberty at tt, 30 fF on each node: the hand netlist stores at each value, with its pair
+# late alone and with all four lines late, and not 30% short. Every line late, a search of
+# the hand netlist found setup edges at 260.3 and 343.0 ps and hold edges at -23.5 and
+# -59.8 ps, at 10 and 100 ps slews.
+set defaults {load 0.03 pulse 0.3 last_setup 0.38 last_hold -0.054}
 foreach pin {BL1 nBL1 BL2 nBL2} {
     foreach edge {rise fall} {
-        dict set defaults setup_${pin}_$edge 0.26
-        dict set defaults hold_${pin}_$edge -0.034
+        dict set defaults setup_${pin}_$edge 0.29
+        dict set defaults hold_${pin}_$edge -0.020
         dict set defaults slew_setup_${pin}_$edge 0.01
         dict set defaults slew_hold_${pin}_$edge 0.01
     }
@@ -93,12 +96,25 @@ proc figure {output} {
     return $value
 }
 
-# Result column by constraint and written value
+# Result column by constraint and written value, at the 10 ps point with the pair late alone
 proc results {output} {
     set result {}
+    dict for {key row} [rows $output] {
+        lassign $key name slews late data
+        if {($late eq "pair" && $slews eq "10.0/10.0") || ([string match pulse* $name] && $slews eq "10.0")} {
+            dict set result "$name $data" [lindex $row 2]
+        }
+    }
+    return $result
+}
+
+# Outcomes at the stated and the short value and the result, by constraint, slews, late lines
+# and written value
+proc rows {output} {
+    set result {}
     foreach line [split $output \n] {
-        if {[regexp {^((?:setup|hold|pulse) \S+ (?:rise|fall))\s+([01])\s+\S+\s+(?:not stored|stored|moving)\s+\S+\s+(?:not stored|stored|moving)\s+(.+)$} $line -> name data verdict]} {
-            dict set result "$name $data" $verdict
+        if {[regexp {^((?:setup|hold|pulse) \S+ (?:rise|fall))\s+(\S+)\s+(pair|all)\s+([01])\s+\S+\s+(not stored|stored|moving)\s+\S+\s+(not stored|stored|moving)\s+(.+)$} $line -> name slews late data stated short verdict]} {
+            dict set result [list $name $slews $late $data] [list $stated $short $verdict]
         }
     }
     return $result
@@ -190,9 +206,16 @@ test constraints-ramp-1 {ramps follow the library's thresholds and derating} -bo
     lmap value [dict get $wave points] {format %.2f [expr {$value > 1 ? $value : $value * 1e12}]}
 } -result {0.00 0.00 975.00 0.00 1037.50 1.80 1950.00 1.80 2075.00 0.00}
 
-test constraints-ramp-2 {edges that overlap cannot be built} -body {
-    constraints::waveform WL 1 1.8 {rise {input 0.5 ramp 1.6667} fall {input 0.5 ramp 1.6667}} {{1e-9 fall 1e-11} {1.01e-9 rise 1e-11}}
+test constraints-ramp-2 {an edge that starts before the one ahead of it starts cannot be built} -body {
+    constraints::waveform WL 1 1.8 {rise {input 0.5 ramp 1.6667} fall {input 0.5 ramp 1.6667}} {{1e-9 fall 1e-10} {0.9e-9 rise 1e-11}}
 } -returnCodes error -match glob -result {edges of WL overlap*}
+
+# A 100 ps pulse on 200 ps ramps (20-80% slew 120 ps) turns at 150 ps, three quarters up
+test constraints-ramp-3 {a pulse narrower than its ramps turns where they cross, and keeps its 50% times} -body {
+    set thresholds {rise {input 0.5 ramp 1.6667} fall {input 0.5 ramp 1.6667}}
+    set wave [constraints::waveform WL 0 1.8 $thresholds {{1.1e-9 rise 1.2e-10} {1.2e-9 fall 1.2e-10}}]
+    lmap value [dict get $wave points] {format %.2f [expr {$value > 1e-6 ? $value : $value * 1e12}]}
+} -result {0.00 0.00 1000.00 0.00 1150.00 1.35 1300.00 0.00}
 
 # Times of the moving pair's edge and of the last WL fall, and the WL pulse width, in ps
 proc timeline {kind pin edge value} {
@@ -222,6 +245,26 @@ test constraints-run-3 {the pulse run's WL pulse has the value's width} -body {
     lindex [timeline pulse WL rise 2.1e-10] 1
 } -result {210.0}
 
+# Times of each line's last edge before the last WL fall (ps), with every line late
+proc late {kind pin edge value} {
+    global description
+    set thresholds {rise {input 0.5 ramp 1.6667} fall {input 0.5 ramp 1.6667}}
+    set constraint [dict create kind $kind pin $pin edge $edge related 1e-11 constrained 2e-11]
+    set data [lindex [constraints::written $description $constraint] 0]
+    set run [constraints::run $description $constraint $value $data 3e-10 $thresholds all]
+    set fall [lindex [dict get $run edges WL] end 0]
+    lmap line {BL1 nBL1 BL2 nBL2} {format %.1f [expr {($fall - [lindex [dict get $run edges $line] end 0]) * 1e12}]}
+}
+
+test constraints-run-5 {with every line late, setup and hold move all four lines at the value} -body {
+    list [late setup BL1 rise 2e-10] [late setup nBL2 fall 1e-10] [late hold BL2 fall 4e-11]
+} -result {{200.0 200.0 200.0 200.0} {100.0 100.0 100.0 100.0} {-40.0 -40.0 -40.0 -40.0}}
+
+test constraints-run-6 {late lines other than the pair or all of them fail} -body {
+    set constraint [dict create kind setup pin BL1 edge rise related 1e-11 constrained 1e-11]
+    constraints::run $description $constraint 1e-10 1 3e-10 {rise {input 0.5 ramp 1.6667} fall {input 0.5 ramp 1.6667}} some
+} -returnCodes error -result {no late lines for setup BL1 rise with "some"}
+
 test constraints-run-4 {steps leave room for the slower of the WL and line edges, either one} -body {
     set thresholds {rise {input 0.5 ramp 1.6667} fall {input 0.5 ramp 1.6667}}
     lmap slews {{1e-9 1e-11} {1e-11 1e-9}} {
@@ -238,10 +281,30 @@ test constraints-run-4 {steps leave room for the slower of the WL and line edges
 
 # Liberty
 
-test constraints-read-1 {the test Liberty gives sixteen setup and hold constraints and the pulse} -body {
+test constraints-read-1 {the test Liberty gives sixteen setup and hold constraints and the pulse at each of two points} -body {
     set data [constraints::liberty $good rm_dice $description]
-    list [llength [dict get $data constraints]] [dict get [lindex [dict get $data constraints] end] value] [dict get $data loads]
-} -result {17 3e-10 {A 3e-14 B 3e-14 C 3e-14 D 3e-14}}
+    set constraints [dict get $data constraints]
+    list [llength $constraints] [format %.3g [dict get [lindex $constraints 16] value]] [format %.3g [dict get [lindex $constraints end] value]] [dict get $data loads]
+} -result {34 3e-10 4e-10 {A 3e-14 B 3e-14 C 3e-14 D 3e-14}}
+
+test constraints-read-8 {the first point takes the first entry of every axis, the last point the last} -body {
+    set path [liberty points setup_nBL2_fall 0.123 slew_setup_nBL2_fall 0.02 last_setup 0.456]
+    set result {}
+    foreach constraint [dict get [constraints::liberty $path rm_dice $description] constraints] {
+        if {[constraints::Label $constraint] eq "setup nBL2 fall"} {
+            lappend result [lmap key {at value related constrained} {
+                set value [dict get $constraint $key]
+                expr {[string is double $value] ? [format %.3g $value] : $value}
+            }]
+        }
+    }
+    set result
+} -result {{first 1.23e-10 1e-11 2e-11} {last 4.56e-10 1e-10 1e-10}}
+
+test constraints-read-9 {a table with a row short of its index fails} -body {
+    set path [edit shortrow $good {"0.5000000000, 0.38");} {"0.5000000000");}]
+    constraints::liberty $path rm_dice $description
+} -returnCodes error -match glob -result {*table does not match its 2 by 2 index}
 
 test constraints-read-2 {one pin without hold fails, naming both edges} -body {
     constraints::liberty [file join $cases missing_hold.lib] rm_dice $description
@@ -256,7 +319,7 @@ test constraints-read-4 {the pulse as an attribute alone} -body {
     set path [edit attribute $path {capacitance : 0.0020000000;} "capacitance : 0.002;\n            min_pulse_width_high : 0.25;"]
     set pulse [lindex [dict get [constraints::liberty $path rm_dice $description] constraints] end]
     list [dict get $pulse kind] [format %.3g [dict get $pulse value]] [format %.3g [dict get $pulse related]]
-} -result {pulse 2.5e-10 1e-11}
+} -result {pulse 2.5e-10 1e-10}
 
 test constraints-read-5 {no pulse at all fails} -body {
     set path [edit nopulse $good {timing_type : "min_pulse_width";} {timing_type : "min_pulse_width_low";}]
@@ -320,17 +383,17 @@ test constraints-results-8 {a failed window measurement fails} -body {
 
 # The whole bench, without simulation
 
-test constraints-bench-1 {every run reported as stored 1 fails all seventeen constraints} -body {
+test constraints-bench-1 {every run reported as stored 1 fails all seventeen constraints at both points} -body {
     lassign [bench $good PATH $fakepath NGSPICE_FAULT none] status output
     list $status [figure $output]
-} -result {0 17}
+} -result {0 34}
 
 test constraints-bench-11 {runs that reach the rails but still move store nothing, and the rule is printed} -body {
     lassign [bench $good PATH $fakepath NGSPICE_FAULT moving] status output
     set verdicts [results $output]
-    list $status [figure $output] [dict get $verdicts {setup BL1 rise 1}] [regexp -line {^setup BL1 rise\s+1\s+\S+\s+moving\s} $output] \
+    list $status [figure $output] [dict get $verdicts {setup BL1 rise 1}] [regexp -line {^setup BL1 rise\s+10\.0/10\.0\s+pair\s+1\s+\S+\s+moving\s} $output] \
         [regexp -line {^judged 5 ns after the last edge: stored when every node is within 10% of vdd of its rail and moved less than 1% of vdd over the last 1 ns$} $output]
-} -result {0 17 {not stored at the stated value} 1 1}
+} -result {0 34 {not stored at the stated value} 1 1}
 
 test constraints-bench-12 {a negative swing fails the run} -body {
     bench $good PATH $fakepath NGSPICE_FAULT swing
@@ -435,24 +498,38 @@ proc above {boundary} {
     format %.4f [expr {($boundary + max(0.1 * abs($boundary), 2e-12)) * 1e9}]
 }
 
+# The own search moves BL1 late alone, so its rows are those with the pair late
 test constraints-sim-1 {the bench agrees with an own search on BL1 setup, and catches the edges swapped} -body {
     lassign [boundaries] rise fall
     set right [liberty right setup_BL1_rise [above $rise] slew_setup_BL1_rise 0.5 setup_BL1_fall [above $fall]]
     set swapped [liberty swapped setup_BL1_rise [above $fall] slew_setup_BL1_rise 0.5 setup_BL1_fall [above $rise]]
     lassign [bench $right] status output
     lassign [bench $swapped] status2 output2
-    set verdicts [results $output2]
-    list [expr {$rise > 1.8 * $fall}] $status [figure $output] $status2 [figure $output2] \
-        [dict get $verdicts {setup BL1 rise 1}] [dict get $verdicts {setup BL1 fall 0}]
-} -result {1 0 0 0 2 {not stored at the stated value} {still stored when short}}
+    set rows [rows $output]
+    set rows2 [rows $output2]
+    list [expr {$rise > 1.8 * $fall}] $status $status2 \
+        [lrange [dict get $rows {{setup BL1 rise} 10.0/500.0 pair 1}] 0 1] [lrange [dict get $rows {{setup BL1 fall} 10.0/10.0 pair 0}] 0 1] \
+        [lindex [dict get $rows2 {{setup BL1 rise} 10.0/500.0 pair 1}] 0] [lindex [dict get $rows2 {{setup BL1 fall} 10.0/10.0 pair 0}] 1]
+} -result {1 0 0 {stored {not stored}} {stored {not stored}} {not stored} stored}
 
 test constraints-sim-2 {a setup 30% too small and a hold so large it holds short are both caught} -body {
-    set path [liberty faults setup_BL2_fall 0.182 hold_nBL1_rise 0.2]
+    set path [liberty faults setup_BL2_fall 0.203 hold_nBL1_rise 0.2]
     lassign [bench $path] status output
     set verdicts [results $output]
     list $status [figure $output] [dict get $verdicts {setup BL2 fall 0}] [dict get $verdicts {hold nBL1 rise 1}] \
-        [dict get $verdicts {setup BL2 rise 1}] [llength [dict keys $verdicts]]
-} -result {0 2 {not stored at the stated value} {still stored when short} ok 18}
+        [dict get $verdicts {setup BL2 rise 1}] [llength [dict keys $verdicts]] [llength [dict keys [rows $output]]]
+} -result {0 2 {not stored at the stated value} {still stored when short} ok 18 68}
+
+# The hand netlist's edges at 10 ps slews, 30 fF: setup of BL1 rising 235.6 ps with its pair
+# late alone and 260.3 ps with all four lines, hold of nBL2 falling -40.6 and -23.5 ps
+test constraints-sim-4 {a setup and a hold that store with their pair late alone but not with all four lines late are caught} -body {
+    set path [liberty pairs setup_BL1_rise 0.25 hold_nBL2_fall -0.032]
+    lassign [bench $path] status output
+    set rows [rows $output]
+    list $status [figure $output] \
+        [dict get $rows {{setup BL1 rise} 10.0/10.0 pair 1}] [dict get $rows {{setup BL1 rise} 10.0/10.0 all 1}] \
+        [lindex [dict get $rows {{hold nBL2 fall} 10.0/10.0 pair 0}] 0] [lindex [dict get $rows {{hold nBL2 fall} 10.0/10.0 all 0}] 0]
+} -result {0 2 {stored {not stored} {not stored at the stated value}} {{not stored} {not stored} {not stored at the stated value}} stored {not stored}}
 
 # One pulse run writing 1, judged at the bench's time and 2 ns after WL falls, when A is
 # within 10% of its rail (1.78 V) but still rising 0.36 V a ns
