@@ -29,13 +29,13 @@ module rm_dice (WL, BL1, nBL1, BL2, nBL2, A, B, C, D);
         (posedge WL => (D -: BL1)) = (0.127858, 0.0865855);
         (BL1 => D) = (0.125591, 0.0904094);
         $width(posedge WL, 0.39459);
-        $setup(BL1, negedge WL, 0.516447);
-        $hold(negedge WL, BL1, 0.215519);
-        $setup(nBL1, negedge WL, 0.516447);
-        $hold(negedge WL, nBL1, 0.215519);
-        $setup(BL2, negedge WL, 0.516447);
-        $hold(negedge WL, BL2, 0.215519);
-        $setup(nBL2, negedge WL, 0.516447);
-        $hold(negedge WL, nBL2, 0.215519);
+        $setup(BL1, negedge WL, 0.569399);
+        $hold(negedge WL, BL1, 0.238964);
+        $setup(nBL1, negedge WL, 0.569399);
+        $hold(negedge WL, nBL1, 0.238964);
+        $setup(BL2, negedge WL, 0.569399);
+        $hold(negedge WL, BL2, 0.238964);
+        $setup(nBL2, negedge WL, 0.569399);
+        $hold(negedge WL, nBL2, 0.238964);
     endspecify
 endmodule

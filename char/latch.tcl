@@ -46,22 +46,34 @@ namespace eval char::latch {
     variable step 2e-11
 }
 
-# Output loadings in pF: all heavy, then each side heavy alone
+# Output loadings in pF: all heavy, then each side heavy alone with the other side lightest,
+# then every lighter load of the grid on all outputs
 proc char::latch::loadings {cell} {
     set loads [dict get $cell grid loads]
     set lightest [lindex $loads 0]
     set heaviest [lindex $loads end]
     lassign [char::describe::stored $cell] state complement
-    set result [list {} {} {}]
+    set sides [list {} {}]
+    set equal [lrepeat [llength $loads] {}]
     foreach pin [char::describe::outputs $cell] {
         set function [string trim [dict get $cell pins $pin function]]
         if {$function ni [list $state $complement]} {
             error "output $pin of a latch must be $state or $complement, not $function"
         }
         set true [expr {$function eq $state}]
-        lset result 0 [dict merge [lindex $result 0] [dict create $pin $heaviest]]
-        lset result 1 [dict merge [lindex $result 1] [dict create $pin [expr {$true ? $heaviest : $lightest}]]]
-        lset result 2 [dict merge [lindex $result 2] [dict create $pin [expr {$true ? $lightest : $heaviest}]]]
+        set index 0
+        foreach load $loads {
+            lset equal $index [dict merge [lindex $equal $index] [dict create $pin $load]]
+            incr index
+        }
+        lset sides 0 [dict merge [lindex $sides 0] [dict create $pin [expr {$true ? $heaviest : $lightest}]]]
+        lset sides 1 [dict merge [lindex $sides 1] [dict create $pin [expr {$true ? $lightest : $heaviest}]]]
+    }
+    set result {}
+    foreach loading [concat [lrange $equal end end] $sides [lreverse [lrange $equal 0 end-1]]] {
+        if {$loading ni $result} {
+            lappend result $loading
+        }
     }
     return $result
 }
@@ -75,7 +87,9 @@ proc char::latch::Lines {cell} {
     return [char::describe::group $cell [dict get $cell latch data]]
 }
 
-# Pulse, setup and hold runs
+# Pulse, setup and hold runs. Setup and hold are searched with each pair late alone, the other
+# pair already at the written value, and with every line late together, which leaves all the
+# nodes to flip against their loads.
 proc char::latch::runs {cell} {
     set enable [dict get $cell latch enable]
     set loadings [loadings $cell]
@@ -88,17 +102,19 @@ proc char::latch::runs {cell} {
     }
     set result [list [dict create name $pulse kind pulse cases $cases]]
     foreach check {setup hold} {
-        foreach pair [dict get $cell pairs] {
-            foreach data {1 0} {
-                set cases {}
-                foreach start [list [expr {!$data}] $data] {
-                    foreach loading $loadings {
-                        lappend cases [dict create data $data start $start loading $loading]
-                    }
+        foreach data {1 0} {
+            set cases {}
+            foreach start [list [expr {!$data}] $data] {
+                foreach loading $loadings {
+                    lappend cases [dict create data $data start $start loading $loading]
                 }
-                lappend result [dict create name ${check}_[lindex $pair 0]_$data kind constraint check $check \
-                    pair $pair data $data after $pulse cases $cases]
             }
+            foreach pair [dict get $cell pairs] {
+                lappend result [dict create name ${check}_[lindex $pair 0]_$data kind constraint check $check \
+                    pair $pair late $pair data $data after $pulse cases $cases]
+            }
+            lappend result [dict create name ${check}_all_$data kind constraint check $check \
+                late [Lines $cell] data $data after $pulse cases $cases]
         }
     }
     return $result
@@ -543,7 +559,7 @@ proc char::latch::PulseControl {cell corner run} {
     return $lines
 }
 
-# Setup or hold of one pair
+# Setup or hold of the late lines
 proc char::latch::ConstraintControl {cell corner run} {
     variable settle
     variable quick
@@ -552,14 +568,14 @@ proc char::latch::ConstraintControl {cell corner run} {
     variable count
     variable after
     set check [dict get $run check]
-    set pair [dict get $run pair]
+    set late [dict get $run late]
     set data [dict get $run data]
     set slews [llength [dict get $cell constraint]]
     set lines {}
     set index 0
     foreach case [dict get $run cases] {
         set start [dict get $case start]
-        lappend lines "" "* case $index: $check of $pair writing $data over $start, loads [dict get $case loading]"
+        lappend lines "" "* case $index: $check of $late writing $data over $start, loads [dict get $case loading]"
         lappend lines {*}[Loads [dict get $case loading]]
         set point {}
         lappend point "let ramp = related\[i\] / 0.6"
@@ -586,7 +602,7 @@ proc char::latch::ConstraintControl {cell corner run} {
         lappend body [EnableSource $cell $corner]
         foreach pin [Lines $cell] {
             set written [Code $cell $pin $data]
-            set moving [expr {$pin in $pair}]
+            set moving [expr {$pin in $late}]
             if {$check eq "setup"} {
                 set levels [expr {$moving ? [list [expr {!$written}] $written] : [list $written $written]}]
             } else {
@@ -635,8 +651,8 @@ proc char::latch::text {cell corner netlist run pulses} {
     return [join $lines \n]\n
 }
 
-# Searches of a run by case and point: the passing value, or "" where the pair never loses
-# the write. That happens where the cell held the value already and one pair alone cannot
+# Searches of a run by case and point: the passing value, or "" where the late lines never
+# lose the write. That happens where the cell held the value already and one pair alone cannot
 # flip it; a pulse that writes at zero width, or a top that does not store, fails.
 proc char::latch::bounds {run table} {
     variable count

@@ -306,8 +306,10 @@ proc char::liberty::measure {cell corner folder} {
                 dict set data pulse [char::latch::shortest $cell $run $table]
             }
             constraint {
+                # A run with every line late bounds each pair's lines as well
                 set count [llength [dict get $cell constraint]]
-                set key [list [dict get $run check] [lindex [dict get $run pair] 0] [dict get $run data]]
+                set pair [expr {[dict exists $run pair] ? [lindex [dict get $run pair] 0] : "*"}]
+                set key [list [dict get $run check] $pair [dict get $run data]]
                 dict set data constraints $key [char::latch::guarded [char::latch::worst [dict get $run name] [char::latch::bounds $run $table] $count $count]]
             }
         }
@@ -583,7 +585,26 @@ proc char::liberty::Cell {cell corner area data} {
     return $lines
 }
 
-# Setup and hold of a bit line and the shortest pulse of the enable, as timing groups
+# Larger entry of two tables of the same shape, or the second where the first is empty
+proc char::liberty::Larger {first second} {
+    if {$first eq ""} {
+        return $second
+    }
+    if {[llength $first] != [llength $second]} {
+        error "tables of [llength $first] and [llength $second] rows cannot be compared"
+    }
+    set result {}
+    foreach one $first two $second {
+        if {[llength $one] != [llength $two]} {
+            error "table rows of [llength $one] and [llength $two] entries cannot be compared"
+        }
+        lappend result [lmap a $one b $two {expr {max($a, $b)}}]
+    }
+    return $result
+}
+
+# Setup and hold of a bit line, the worst of its pair late alone and every line late, and the
+# shortest pulse of the enable, as timing groups
 proc char::liberty::Constraints {cell data pin} {
     set latch [dict get $cell latch]
     if {[dict size $latch] == 0} {
@@ -612,12 +633,16 @@ proc char::liberty::Constraints {cell data pin} {
                 # Setup writes the level its edge brings, hold keeps the level its edge leaves
                 set level [expr {($edge eq "rise") == ($check eq "setup")}]
                 set written [expr {$polarity ? $level : !$level}]
-                set key [list $check [lindex $pair 0] $written]
-                if {![dict exists $data constraints $key]} {
-                    error "no $check of $pin writing $written"
+                set table {}
+                foreach late [list [lindex $pair 0] *] {
+                    set key [list $check $late $written]
+                    if {![dict exists $data constraints $key]} {
+                        error "no $check of $pin writing $written with [expr {$late eq "*" ? "every line" : "its pair"}] late"
+                    }
+                    set table [Larger $table [dict get $data constraints $key]]
                 }
                 lappend timing {*}[Table "                " ${edge}_constraint [dict get $templates constraint] \
-                    $slews $slews [dict get $data constraints $key]]
+                    $slews $slews $table]
             }
             lappend lines {*}[Group "            " "timing ()" $timing]
         }

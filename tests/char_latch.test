@@ -24,7 +24,7 @@ proc names {runs} {
 # Description and plan
 test char-latch-1 {runs of rm_dice: arcs, pins, leakage, power, then the pulse before setup and hold} -body {
     names [char::plan::runs $cell]
-} -result {WL_A_rising_edge 2 WL_B_rising_edge 2 WL_C_rising_edge 2 WL_D_rising_edge 2 BL1_A_combinational 2 BL1_C_combinational 2 BL1_B_combinational 2 BL1_D_combinational 2 capacitance_WL 4 capacitance_BL1 4 leakage 4 power_WL 4 power_BL1 4 pulse_WL 6 setup_BL1_1 6 setup_BL1_0 6 setup_BL2_1 6 setup_BL2_0 6 hold_BL1_1 6 hold_BL1_0 6 hold_BL2_1 6 hold_BL2_0 6}
+} -result {WL_A_rising_edge 2 WL_B_rising_edge 2 WL_C_rising_edge 2 WL_D_rising_edge 2 BL1_A_combinational 2 BL1_C_combinational 2 BL1_B_combinational 2 BL1_D_combinational 2 capacitance_WL 4 capacitance_BL1 4 leakage 4 power_WL 4 power_BL1 4 pulse_WL 14 setup_BL1_1 14 setup_BL2_1 14 setup_all_1 14 setup_BL1_0 14 setup_BL2_0 14 setup_all_0 14 hold_BL1_1 14 hold_BL2_1 14 hold_all_1 14 hold_BL1_0 14 hold_BL2_0 14 hold_all_0 14}
 
 test char-latch-2 {a write is an edge of WL from the other stored value, a transparent arc moves all four lines} -body {
     set result {}
@@ -45,16 +45,27 @@ test char-latch-4 {a shut latch with no stored value fails} -body {
     char::describe::output $cell A {WL 0 BL1 1}
 } -returnCodes error -result "output A: no stored value in WL 0 BL1 1 nBL1 0 BL2 1 nBL2 0"
 
-test char-latch-5 {loadings: every output heavy, then the true outputs, then the complement} -body {
+test char-latch-5 {loadings: every output heavy, then the true outputs, then the complement, then each lighter load on all} -body {
     char::latch::loadings $cell
-} -result {{A 0.008 B 0.008 C 0.008 D 0.008} {A 0.008 B 0.0005 C 0.008 D 0.0005} {A 0.0005 B 0.008 C 0.0005 D 0.008}}
+} -result {{A 0.008 B 0.008 C 0.008 D 0.008} {A 0.008 B 0.0005 C 0.008 D 0.0005} {A 0.0005 B 0.008 C 0.0005 D 0.008} {A 0.004 B 0.004 C 0.004 D 0.004} {A 0.002 B 0.002 C 0.002 D 0.002} {A 0.001 B 0.001 C 0.001 D 0.001} {A 0.0005 B 0.0005 C 0.0005 D 0.0005}}
+
+test char-latch-48 {a grid of one load gives one loading} -body {
+    char::latch::loadings [dict replace $cell grid [dict replace [dict get $cell grid] loads {0.008}]]
+} -result {{A 0.008 B 0.008 C 0.008 D 0.008}}
+
+test char-latch-49 {a setup run moves its own pair late, the run of every line all four} -body {
+    lmap name {setup_BL1_1 setup_BL2_1 hold_all_0} {
+        set run [char::plan::run $cell $name]
+        list [dict get $run late] [dict exists $run pair]
+    }
+} -result {{{BL1 nBL1} 1} {{BL2 nBL2} 1} {{BL1 nBL1 BL2 nBL2} 0}}
 
 test char-latch-6 {setup and hold runs take the pulse run, in the list that Make reads} -body {
     set channel [open "|[list [info nameofexecutable] [file join $root char char.tcl] --limits $limits --cell rm_dice runs]"]
     set lines [split [string trim [read $channel]] \n]
     close $channel
     list [llength $lines] [lsearch -all -inline $lines *:*]
-} -result {22 {setup_BL1_1:pulse_WL setup_BL1_0:pulse_WL setup_BL2_1:pulse_WL setup_BL2_0:pulse_WL hold_BL1_1:pulse_WL hold_BL1_0:pulse_WL hold_BL2_1:pulse_WL hold_BL2_0:pulse_WL}}
+} -result {26 {setup_BL1_1:pulse_WL setup_BL2_1:pulse_WL setup_all_1:pulse_WL setup_BL1_0:pulse_WL setup_BL2_0:pulse_WL setup_all_0:pulse_WL hold_BL1_1:pulse_WL hold_BL2_1:pulse_WL hold_all_1:pulse_WL hold_BL1_0:pulse_WL hold_BL2_0:pulse_WL hold_all_0:pulse_WL}}
 
 test char-latch-7 {pairs that leave out a line of the data fail} -body {
     char::describe::read [file join $cases cells half_pair.tcl]
@@ -315,11 +326,14 @@ proc madeup {cell} {
     }
     set constraints {}
     foreach check {setup hold} base {0.1 -0.02} {
-        foreach pair {BL1 BL2} shift {0 0.001} {
-            foreach data {1 0} offset {0.01 0.02} {
+        foreach data {1 0} offset {0.01 0.02} {
+            foreach pair {BL1 BL2} shift {0 0.001} {
                 set value [expr {$base + $shift + $offset}]
                 dict set constraints [list $check $pair $data] [list [list $value [expr {$value + 0.2}]] [list [expr {$value + 0.1}] [expr {$value + 0.3}]]]
             }
+            # Every line late: above pair 1 and below pair 2 at the first point, above both below it
+            set value [expr {$base + $offset}]
+            dict set constraints [list $check * $data] [list [list [expr {$value + 0.0005}] [expr {$value + 0.15}]] [list [expr {$value + 0.2}] [expr {$value + 0.25}]]]
         }
     }
     set capacitance {}
@@ -388,14 +402,14 @@ test char-latch-36 {the reader gives back the latch, the setup of BL1 and its co
     list [lindex $latch 1] [char::liberty::attribute $latch enable] [char::liberty::attribute $latch data_in] \
         [char::liberty::attribute $setup related_pin] [table $setup rise_constraint] [table $setup fall_constraint] \
         [expr {[table $other rise_constraint] eq [table $setup fall_constraint]}]
-} -result {{IQ IQN} WL BL1 WL {{0.1100000000 0.3100000000} {0.2100000000 0.4100000000}} {{0.1200000000 0.3200000000} {0.2200000000 0.4200000000}} 1}
+} -result {{IQ IQN} WL BL1 WL {{0.1105000000 0.3100000000} {0.3100000000 0.4100000000}} {{0.1205000000 0.3200000000} {0.3200000000 0.4200000000}} 1}
 
-test char-latch-37 {hold keeps the level its edge leaves; pair 2 has its own tables; the pulse is on WL} -body {
+test char-latch-37 {hold keeps the level its edge leaves; pair 2 has its own tables, each entry the larger of its pair's and every line's; the pulse is on WL} -body {
     set hold [lindex [timing BL2 hold_falling] 0]
     set pulse [lindex [timing WL min_pulse_width] 0]
     list [table $hold rise_constraint] [table $hold fall_constraint] [char::liberty::attribute $pulse related_pin] \
         [table $pulse rise_constraint] [lindex [char::liberty::children $pulse rise_constraint] 0 1]
-} -result {{{0.0010000000 0.2010000000} {0.1010000000 0.3010000000}} {{-0.0090000000 0.1910000000} {0.0910000000 0.2910000000}} WL {{0.0900000000 0.3500000000}} pulse_2}
+} -result {{{0.0010000000 0.2010000000} {0.2000000000 0.3010000000}} {{-0.0090000000 0.1910000000} {0.1900000000 0.2910000000}} WL {{0.0900000000 0.3500000000}} pulse_2}
 
 test char-latch-38 {the two cells keep their own grids} -body {
     set result {}
@@ -410,11 +424,22 @@ test char-latch-38 {the two cells keep their own grids} -body {
     list $result [char::liberty::attribute $group area]
 } -result {{0.0080000000 0.0400000000 0.3500000000} 12.5120000000}
 
-test char-latch-39 {a missing constraint table fails} -body {
-    set data [madeup $cell]
-    dict unset data constraints {hold BL2 0}
-    char::liberty::text x $corner [list [list $cell 1 $data]]
-} -returnCodes error -result "no hold of BL2 writing 0"
+test char-latch-39 {a missing constraint table fails, of a pair or of every line} -body {
+    set result {}
+    foreach key {{hold BL2 0} {setup * 1}} {
+        set data [madeup $cell]
+        dict unset data constraints $key
+        catch {char::liberty::text x $corner [list [list $cell 1 $data]]} message
+        lappend result $message
+    }
+    set result
+} -result {{no hold of BL2 writing 0 with its pair late} {no setup of BL1 writing 1 with every line late}}
+
+test char-latch-50 {the larger of two tables is taken entry by entry, and tables of other shapes fail} -body {
+    list [char::liberty::Larger {{1 5} {-2 0}} {{2 4} {-3 1}}] [char::liberty::Larger {{2 4} {-3 1}} {{1 5} {-2 0}}] \
+        [char::liberty::Larger {} {{1 2}}] [catch {char::liberty::Larger {{1 2}} {{1 2} {3 4}}} message] $message \
+        [catch {char::liberty::Larger {{1 2}} {{1 2 3}}} message] $message
+} -result {{{2 5} {-2 1}} {{2 5} {-2 1}} {{1 2}} 1 {tables of 1 and 2 rows cannot be compared} 1 {table rows of 2 and 3 entries cannot be compared}}
 
 test char-latch-40 {a size by hand gives the area, and a garbled one fails} -body {
     list [format %.4f [char::liberty::sizearea {4.6 2.72} rm_dice]] [catch {char::liberty::sizearea {4.6} rm_dice} message] $message

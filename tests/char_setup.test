@@ -34,36 +34,46 @@ set run [char::plan::run $cell setup_BL1_1]
 dict set run cases [lrange [dict get $run cases] 0 0]
 set setup [lindex [char::latch::worst setup_BL1_1 [char::latch::bounds $run [simulate $run $pulse]] 1 1] 0 0]
 
-# The same write in a deck written by hand, with pair 1 5% early and 30% late of the setup
-set channel [open [file join $cases dice_setup.sp]]
-set text [read $channel]
-close $channel
-set width $pulse
-set early [expr {$setup + 0.05 * abs($setup)}]
-set short [expr {$setup - 0.3 * abs($setup)}]
-set combined [file join $env(PDK_ROOT) sky130A libs.tech combined]
-set folder [file join $scratch hand]
-file mkdir $folder
-set channel [open [file join $folder deck.sp] w]
-puts -nonewline $channel [string map [list @COMBINED@ $combined @CELL@ $netlist @WIDTH@ ${width}n @EARLY@ ${early}n @SHORT@ ${short}n] $text]
-close $channel
-set channel [open [file join $folder .spiceinit] w]
-puts -nonewline $channel [char::deck::spiceinit]
-close $channel
-exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"
-char::results::log [file join $folder run.log]
-set channel [open [file join $folder run.log]]
-set log [read $channel]
-close $channel
-set hand {}
-foreach copy {early short} {
-    foreach node {a b c d} {
-        if {![regexp -line "^${copy}_$node\\s+=\\s+(\\S+)" $log -> value]} {
-            error "the hand deck printed no ${copy}_$node"
+set run [char::plan::run $cell setup_all_1]
+dict set run cases [lrange [dict get $run cases] 0 0]
+set together [lindex [char::latch::worst setup_all_1 [char::latch::bounds $run [simulate $run $pulse]] 1 1] 0 0]
+
+# The same write in a deck written by hand, with the late lines 5% early and 30% late of the setup
+proc hand {name setup} {
+    global cases scratch netlist env pulse
+    set channel [open [file join $cases $name.sp]]
+    set text [read $channel]
+    close $channel
+    set early [expr {$setup + 0.05 * abs($setup)}]
+    set short [expr {$setup - 0.3 * abs($setup)}]
+    set combined [file join $env(PDK_ROOT) sky130A libs.tech combined]
+    set folder [file join $scratch hand_$name]
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts -nonewline $channel [string map [list @COMBINED@ $combined @CELL@ $netlist @WIDTH@ ${pulse}n @EARLY@ ${early}n @SHORT@ ${short}n] $text]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts -nonewline $channel [char::deck::spiceinit]
+    close $channel
+    exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"
+    char::results::log [file join $folder run.log]
+    set channel [open [file join $folder run.log]]
+    set log [read $channel]
+    close $channel
+    set result {}
+    foreach copy {early short} {
+        foreach node {a b c d} {
+            if {![regexp -line "^${copy}_$node\\s+=\\s+(\\S+)" $log -> value]} {
+                error "the hand deck $name printed no ${copy}_$node"
+            }
+            lappend result $value
         }
-        lappend hand $value
     }
+    return $result
 }
+set width $pulse
+set hand [hand dice_setup $setup]
+set handall [hand dice_setup_all $together]
 
 proc stored {volts} {
     set result {}
@@ -83,6 +93,18 @@ test char-setup-2 {pair 1 5% earlier than the setup writes 1 in the hand deck} -
 
 test char-setup-3 {pair 1 30% later than the setup does not write in the hand deck} -body {
     expr {0 in [stored [lrange $hand 4 7]]}
+} -result 1
+
+test char-setup-4 {all four lines 5% earlier than their setup write 1 in the hand deck} -body {
+    stored [lrange $handall 0 3]
+} -result {1 1 1 1}
+
+test char-setup-5 {all four lines 30% later than their setup do not write in the hand deck} -body {
+    expr {0 in [stored [lrange $handall 4 7]]}
+} -result 1
+
+test char-setup-6 {all four lines late need a longer setup than pair 1 late alone} -body {
+    expr {$together > $setup}
 } -result 1
 
 cleanupTests

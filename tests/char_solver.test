@@ -131,12 +131,15 @@ test char-solver-3 {the stated value keeps its guard band past an edge that move
 } -result {0 1 0 1 0 1}
 
 # The bench's point for the holds and the pulse, and the slowest WL and line ramps, where
-# the solver moves the edges most, for a setup and a hold
+# the solver moves the edges most, for a setup and a hold with one pair late and with every
+# line late
 set failure [catch {searches [list \
     hold_BL1_chosen hold_BL1_1 0.01 $characteriser hold_BL1_tight hold_BL1_1 0.01 $tightened \
     hold_BL2_chosen hold_BL2_1 0.01 $characteriser hold_BL2_tight hold_BL2_1 0.01 $tightened \
     slow_hold_chosen hold_BL2_1 0.35 $characteriser slow_hold_tight hold_BL2_1 0.35 $tightened \
     slow_setup_chosen setup_BL2_1 0.35 $characteriser slow_setup_tight setup_BL2_1 0.35 $tightened \
+    all_hold_chosen hold_all_1 0.35 $characteriser all_hold_tight hold_all_1 0.35 $tightened \
+    all_setup_chosen setup_all_1 0.35 $characteriser all_setup_tight setup_all_1 0.35 $tightened \
     pulse_chosen pulse_WL 0.01 $characteriser pulse_tight pulse_WL 0.01 $tightened]} edges]
 
 foreach {number name kind label} {
@@ -145,6 +148,8 @@ foreach {number name kind label} {
     6 slow_hold hold {ss hold of BL2 falling, slews 350 ps}
     7 slow_setup setup {ss setup of BL2 rising, slews 350 ps}
     8 pulse pulse {ss shortest WL pulse, slew 10 ps}
+    10 all_hold hold {ss hold of every line after writing 1, slews 350 ps}
+    11 all_setup setup {ss setup of every line writing 1, slews 350 ps}
 } {
     test char-solver-$number "$label: the tighter settings agree, and the stated value keeps its guard band" -body {
         if {$failure} {
