@@ -9,8 +9,9 @@ specification; each was checked with the shortest simulation or arithmetic
 that shows it. S-6 and S-7 came from a second simulation of the landed
 rm_dice and from a trial edit of the track table, and S-8 and S-9 from the
 first routed block. DR-11 to DR-15 came from the review of the change that
-puts a resized search path before the word, and S-10 to S-13 from a review
-of the landed block and views at the start of part 3. Where a part is not
+puts a resized search path before the word, S-10 to S-13 from a review
+of the landed block and views at the start of part 3, and S-14 from a
+second simulation of rm_dice's writes with all four bit lines late. Where a part is not
 built yet, the covering test names the part that will bring it, and the
 case stands on signoff/pending until then.
 
@@ -128,8 +129,9 @@ case stands on signoff/pending until then.
        netlist lost the write with the group 2 pair 0.42 ns late.
      - high
      - rm_dice Liberty gives all four bit lines setup and hold against the
-       falling WL, each pair characterised late while the other is steady.
-       rm_word8 takes the same rule when it is built.
+       falling WL. Each entry is the worst of the line's pair late alone
+       and all four lines late together (S-14), over seven loadings up to
+       max_capacitance. rm_word8 takes the same rule when it is built.
      - trials-1 in the unit tests; the constraints bench (row
        dice_constraints) at tt and ss; pending row
        word:bitline_constraints for rm_word8
@@ -307,3 +309,22 @@ case stands on signoff/pending until then.
        tables, and the library a default_max_transition.
      - char-slew-12 to 15 in tests/char_slew.test, which run OpenSTA on
        that case and on either side of the limit
+   * - S-14
+     - With all four bit lines late together and 8 fF on every node, the
+       extracted rm_dice lost writes at its stated setup and hold at tt and
+       ss. The searches had moved one
+       pair late while the other pair had already written, which leaves
+       two nodes to flip instead of four, and the constraints bench did the
+       same at the first table entry only. With all four lines late at
+       both table ends, the bench failed all 32 setup and hold checks at
+       both corners on that Liberty; at 0.35 ns slews the all-four edges lay
+       47 to 71 ps past the single-pair ones.
+     - high
+     - Every setup and hold is also searched with all four lines late, over
+       seven loadings up to max_capacitance, and each entry is the worse of
+       the two searches. The bench checks both cases at the first and last
+       table entry.
+     - the constraints bench (row dice_constraints) at tt and ss; signoff
+       faults: pair_late_only, which plants the old tables; constraints-sim-4
+       in the unit tests; char-setup-4 to 6 against a hand deck;
+       char-solver-10 and 11

@@ -77,9 +77,22 @@ needs no OBS. With `-hide`, pin B was clipped to a 0.03 um strip beside its
 via1, which OpenROAD's router could not reach (DRT-0073), and 0.385 um2 of
 met1 lay under neither a PIN nor an OBS. The four bit lines of a bit
 always move together. Its Liberty is a latch on WL with data BL1, and every
-bit line has its own setup and hold against the falling WL, characterised
-with that line's pair late while the other pair is steady, at the worst of
-three loadings up to max_capacitance (8 fF) on A to D.
+bit line has its own setup and hold against the falling WL. Each entry is
+the worst of two searches: all four lines late together, and the line's own
+pair late while the other pair already holds the written value. Both run
+over seven loadings of A to D, namely every load of the delay grid (0.5 to
+8 fF, max_capacitance) on all four nodes, and 8 fF on A and C or on B and D
+with 0.5 fF on the other two. In the characterisation of this landing
+(`make char`) the search with all four lines late and 8 fF on every node
+set every entry at tt and ss, 5 to 71 ps past the worst single-pair search.
+BL1's stated values at the largest slews (0.35 ns on WL and on the line):
+
+| BL1, 0.35 ns slews | tt, ps | ss, ps |
+|---|---|---|
+| setup, rising (writes 1) | 569.4 | 648.1 |
+| setup, falling (writes 0) | 554.5 | 633.7 |
+| hold, rising | 148.7 | 82.4 |
+| hold, falling | 162.0 | 96.5 |
 
 A write is judged 5 ns after its last edge. It has stored when every node
 is within 10% of VDD of its rail and has moved less than 1% of VDD over the
@@ -88,14 +101,25 @@ search opens its WL pulse 1.2 ns after the lines take their levels, because
 the kick of the previous WL fall takes about 1 ns to die away at ss with
 8 fF on the nodes. The searches run with gear, reltol 1e-4 and a 20 ps
 largest step. Ten times smaller reltol with a four times smaller step moved
-no constraint by more than 0.66 ps over the whole table, so every search
-result is first moved out by 0.8 ps (char_solver.test holds five of the
-searches to that). The stated shortest WL pulse is the searched one plus
-0.8 ps, widened by 5%, and setup and hold are characterised at that pulse
-and stated 0.8 ps plus 2 ps or 2% past the last passing search point. The
-constraints bench judges the same way with the same solver and checks each
-constraint at one point at tt and ss: the cell must store at the stated
-value and fail 30% short of it.
+no single-pair search by more than 0.66 ps over the whole table, and no
+search with all four lines late by more than 0.44 ps with 8 fF on every
+node (scratch decks of this landing, bisected to 0.1 ps). Every search
+result is therefore first moved out by 0.8 ps, and char_solver.test holds
+seven of the searches to that, two of them with all four lines late. The
+stated shortest WL pulse is the searched one plus 0.8 ps, widened by 5%,
+and setup and hold are characterised at that pulse and stated 0.8 ps plus
+2 ps or 2% past the last passing search point.
+
+The constraints bench (row dice_constraints) judges the same way with the
+same solver, at tt and ss, with max_capacitance on A to D. It checks every
+constraint at the first and at the last entry of its table (0.01 and
+0.35 ns slews), setup and hold both with the line's pair late alone and with
+all four lines late. The cell must store at the stated value in every run
+and must fail 30% short of it in at least one. At 0.35 ns the stated pulse
+is narrower than its ramps, so WL turns where the two ramps cross, short of
+the rail, in the bench as in the searches. The fault pair_late_only plants
+setup and hold tables searched with one pair late only, and the bench must
+fail on them.
 
 ### Joint groups
 
