@@ -76,7 +76,11 @@ carries its net's whole metal (B both pads and the met2 link) and the cell
 needs no OBS. With `-hide`, pin B was clipped to a 0.03 um strip beside its
 via1, which OpenROAD's router could not reach (DRT-0073), and 0.385 um2 of
 met1 lay under neither a PIN nor an OBS. The four bit lines of a bit
-always move together. Its Liberty is a latch on WL with data BL1, and every
+always move together. Its Liberty is a latch on WL with data BL1. The delay
+tables (WL and BL1 to A, B, C and D) hold with the measured node loaded and
+the other three at 0.5 fF. A rising node waits for its complement, so load
+on the other nodes delays it beyond its table, and STA is optimistic where
+every node is loaded, as in the compact word. Every
 bit line has its own setup and hold against the falling WL. Each entry is
 the worst of two searches: all four lines late together, and the line's own
 pair late while the other pair already holds the written value. Both run
@@ -165,7 +169,10 @@ Y = !IN2 while D = 0, with enable and disable arcs from B and from D, so
 STA times a search through the groups (see the routed block). Signoff
 simulates no three-state disable arc, so tests/char_groups.test holds one
 point of each group's disable table to a hand deck (within 3%). The joint
-bench still checks write and match on a joined pair.
+bench still checks write and match on a joined pair. The groups' Verilog
+models hold no bit, because B and D are their inputs and WL, BL and nBL go
+unused, so a netlist that joins two groups (word 1 of rm_cam) simulates Y
+as x. The word's own model comes with rm_word8.
 
 A group is 11 sites (5.06 um), one more than the plan's 10-site slice. The
 storage half alone is 7 sites, and the XNOR half and the 0.46 um tap column
@@ -295,7 +302,10 @@ sign-off run of this landing (`signoff run`, spec, bench path):
 | area over the reference's 326.6 um2 | 0.770 | | 0.8 |
 
 The three targets are met and the delay goal of 0.8 is not (pending row
-goal:path_delay_ratio). Spec rows path_delay_ratio and path_leakage_ratio
+goal:path_delay_ratio). Energy is not among them, because the path bench
+does not measure it, and a search through the word's cells costs more
+energy than it does in the reference (pending row
+rugged_match:spec:energy_ratio). Spec rows path_delay_ratio and path_leakage_ratio
 hold each ratio at most 1.0 at both corners until the compare bench exists.
 Our slow edge is MATCH rising at both corners (ss: rise 642.6 ps, fall
 619.2 ps), so a further gain needs both edges.
