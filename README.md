@@ -460,6 +460,8 @@ fresh clone, once on all cores and once under `taskset -c 0,1`.
 
 | Run | Cores | Wall time |
 |---|---|---|
+| fresh clone of 18e7460 (rm_dice setup and hold with all four lines late), `bash .ci/run`, empty HOME | 8 | 8 min 42 s |
+| fresh clone of a865dd4 (the same code, README and pending reworded) under `taskset -c 0,1`, empty HOME | 2 | 21 min 39 s |
 | fresh clone of 0c48017 (path bench, redrawn cells, three-word block), `bash .ci/run`, empty HOME | 8 | 9 min 27 s |
 | the same under `taskset -c 0,1` | 2 | 14 min 28 s |
 | fresh clone of 64a9090 (routed block, LEF cover and pin access checks), `bash .ci/run`, empty HOME | 8 | 4 min 32 s |
@@ -477,10 +479,13 @@ route took 188 s. The plan gives the block 3 minutes on 8 cores and 5 on 2,
 so the three-word block is at the edge of its share on 2 cores. At 64a9090,
 with two words, the steps summed to 77 s on 8 cores and 59 s on 2.
 
-The budget for characterisation and the sign-off run together is 11 minutes
-on 8 cores, so that CI stays inside 60 minutes on two cores once the word's
-tables and benches exist (S-5 of the design review). At 15b210f they took
-1 min 55 s (`make -j8 all` from an empty build) and 30 s (`signoff run`).
-In the 8-core run of 0c48017 the characterisation ran beside the block for
-about 2 min 40 s and the sign-off run, with the path bench at tt and ss,
-took about 1 min 40 s.
+Characterisation and the sign-off run, benches and faults included, are
+held to 8 minutes on 8 cores and 32 on 2, so that a landing stays inside
+50 minutes on two cores once the word's tables and benches exist (S-5,
+DR-15 and DR-17 of the design review). Searching rm_dice's setup and hold
+with all four lines late, over seven loadings, costs time on 8 cores: at
+a375b38 layouts, extraction and characterisation took 1 min 20 s from an
+empty build (9 min 42 s of CPU time), and at ba1e7af the characterisation
+alone, every run remade, took 4 min 18 s (26 min 51 s of CPU time). In the
+8-core CI run of 18e7460 the sign-off run's spec rows took 52 s and its one
+fault 15 s.
