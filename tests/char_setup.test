@@ -38,10 +38,12 @@ set run [char::plan::run $cell setup_all_1]
 dict set run cases [lrange [dict get $run cases] 0 0]
 set together [lindex [char::latch::worst setup_all_1 [char::latch::bounds $run [simulate $run $pulse]] 1 1] 0 0]
 
-# The same write in a deck written by hand, with the late lines 5% early and 30% late of the setup
+# The same write in a deck written by hand, with the late lines 5% early and 30% late of the
+# setup: pair 1 alone, or all four lines
 proc hand {name setup} {
     global cases scratch netlist env pulse
-    set channel [open [file join $cases $name.sp]]
+    set pairs [dict get {pair {{bl2 nbl2} {bl2 nbl2}} all {{bl1a nbl1a} {bl1b nbl1b}}} $name]
+    set channel [open [file join $cases dice_setup.sp]]
     set text [read $channel]
     close $channel
     set early [expr {$setup + 0.05 * abs($setup)}]
@@ -50,7 +52,8 @@ proc hand {name setup} {
     set folder [file join $scratch hand_$name]
     file mkdir $folder
     set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel [string map [list @COMBINED@ $combined @CELL@ $netlist @WIDTH@ ${pulse}n @EARLY@ ${early}n @SHORT@ ${short}n] $text]
+    puts -nonewline $channel [string map [list @COMBINED@ $combined @CELL@ $netlist @WIDTH@ ${pulse}n @EARLY@ ${early}n @SHORT@ ${short}n \
+        @PAIR2EARLY@ [lindex $pairs 0] @PAIR2SHORT@ [lindex $pairs 1]] $text]
     close $channel
     set channel [open [file join $folder .spiceinit] w]
     puts -nonewline $channel [char::deck::spiceinit]
@@ -72,8 +75,8 @@ proc hand {name setup} {
     return $result
 }
 set width $pulse
-set hand [hand dice_setup $setup]
-set handall [hand dice_setup_all $together]
+set hand [hand pair $setup]
+set handall [hand all $together]
 
 proc stored {volts} {
     set result {}

@@ -1,4 +1,4 @@
-* rm_dice, BL1 and nBL1 late against the fall of WL, tt, written by hand
+* rm_dice, bit lines late against the fall of WL, tt, written by hand
 .param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
 .param corner_factor=1
@@ -15,8 +15,10 @@
 .include @CELL@
 
 * Every edge is 40 ps from 20% to 80%, so 66.667 ps from rail to rail. WL is high
-* at the start with every line at 0, which stores 0; BL2 and nBL2 take the 1
-* at 200 ps; WL rises at 400 ps and its fall crosses 50% at 400 ps + width + ramp/2.
+* at the start with every line at 0, which stores 0; the shared BL2 and nBL2 take
+* the 1 at 200 ps; WL rises at 400 ps and its fall crosses 50% at 400 ps + width + ramp/2.
+* On BL2 and nBL2 each copy takes either the shared pair 2, which leaves pair 1 late
+* alone, or its own pair 1, which makes all four lines late.
 .param ramp=66.667p width=@WIDTH@ early=@EARLY@ short=@SHORT@
 .param fall={400p + width + ramp/2}
 
@@ -31,8 +33,8 @@ vnbl1a nbl1a 0 pwl(0 1.8 {fall - early - ramp/2} 1.8 {fall - early + ramp/2} 0)
 vbl1b bl1b 0 pwl(0 0 {fall - short - ramp/2} 0 {fall - short + ramp/2} 1.8)
 vnbl1b nbl1b 0 pwl(0 1.8 {fall - short - ramp/2} 1.8 {fall - short + ramp/2} 0)
 
-xearly wl bl1a nbl1a bl2 nbl2 0 0 vdd vdd aa ba ca da rm_dice
-xshort wl bl1b nbl1b bl2 nbl2 0 0 vdd vdd ab bb cb db rm_dice
+xearly wl bl1a nbl1a @PAIR2EARLY@ 0 0 vdd vdd aa ba ca da rm_dice
+xshort wl bl1b nbl1b @PAIR2SHORT@ 0 0 vdd vdd ab bb cb db rm_dice
 caa aa 0 8f
 cba ba 0 8f
 cca ca 0 8f
